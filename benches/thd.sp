@@ -1,0 +1,13 @@
+icefall-step distortion at 30 Hz
+.include benches/testbench.spice
+
+.param vin_peak=0.06
+vvdd vdd vss {vdd}
+vdrive drive vss dc 0 sin(0 {vin_peak} 30)
+
+.control
+* Seven periods. The first settle, the last two are measured.
+tran 20u 233.4m 0 50u
+wrdata thd.dat v(outp,outn)
+.endc
+.end

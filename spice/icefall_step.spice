@@ -1,0 +1,20 @@
+.subckt icefall_step vdd vss inp inn outp outn vcm iref code0 code1 code2 code3
+
+* BIAS
+xbias vdd vss iref code0 code1 code2 code3
++ int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3
++ int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb bias
+
+* INTEGRATORS
+* Each takes V(k+1), the input and the inverted output, so the feedback stage
+* has its inputs crossed.
+xint1 vdd vss v2p v2n inp inn outn outp outp outn vcm
++ int1_stage1 int1_stage2 int1_stage3 int1_cmfb int1_control int1_control integrator
+xint2 vdd vss v3p v3n inp inn outn outp v2p v2n vcm
++ int2_stage1 int2_stage2 int2_stage3 int2_cmfb int2_control int2_control integrator
+
+* INT3 leaves its third stage unbiased, with its gates on vcm and its
+* mirror on vdd, so its tails are off.
+xint3 vdd vss inp inn outn outp vcm vcm v3p v3n vcm
++ int3_stage1 int3_stage2 vdd int3_cmfb int3_control int3_control integrator
+.ends icefall_step
