@@ -17,4 +17,20 @@ xint2 vdd vss v3p v3n inp inn outn outp v2p v2n vcm
 * mirror on vdd, so its tails are off.
 xint3 vdd vss inp inn outn outp vcm vcm v3p v3n vcm
 + int3_stage1 int3_stage2 vdd int3_cmfb int3_control int3_control integrator
+
+* WIRE LOADS
+* Estimated routing from the bank to each stage mirror, and between integrators.
+cwire_int1_stage1 int1_stage1 vss 30f
+cwire_int1_stage2 int1_stage2 vss 30f
+cwire_int1_stage3 int1_stage3 vss 30f
+cwire_int2_stage1 int2_stage1 vss 30f
+cwire_int2_stage2 int2_stage2 vss 30f
+cwire_int2_stage3 int2_stage3 vss 30f
+cwire_int3_stage1 int3_stage1 vss 30f
+cwire_int3_stage2 int3_stage2 vss 30f
+cwire_int1_cmfb int1_cmfb vss 30f
+cwire_int2_cmfb int2_cmfb vss 30f
+cwire_int3_cmfb int3_cmfb vss 30f
+cwire_inp inp vss 60f
+cwire_inn inn vss 60f
 .ends icefall_step

@@ -1,0 +1,41 @@
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+TOOLS := PATH=$(abspath $(VENV))/bin:$$PATH
+CONFIG := signoff/icefall_step.toml
+SIM := build/signoff/icefall_step.sim
+
+.PHONY: all response design test signoff pending headroom clean
+
+all: response
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# MAIN JOB
+# The filter at typical, its figures and its response plot
+response: $(VENV)/ready
+	$(TOOLS) signoff sim $(CONFIG) response --corner typical
+	$(PYTHON) -m icefall.plot response $(SIM).response/spec/response/typical build/response.png
+
+# DESIGN
+design: $(VENV)/ready
+	$(PYTHON) -m icefall.design
+
+headroom: $(VENV)/ready
+	$(PYTHON) -m icefall.headroom > benches/headroom.sp
+
+# TESTS
+test: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+signoff: $(VENV)/ready
+	$(TOOLS) signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+xdut vdd vss in out code filter
