@@ -18,10 +18,10 @@ PUBLISHED_COEFFICIENTS = (0.979, 0.726, 0.820)
 # NODE CAPACITANCE PER SIDE
 # From the capacitance bench at typical, schematic with estimated wire loads,
 # until the integrator is drawn and extracted
-NODE_CAPACITANCE = (22.01e-12, 20.47e-12, 20.44e-12)
+NODE_CAPACITANCE = (22.18e-12, 20.55e-12, 20.50e-12)
 
 # BIAS BANK
-GM_PER_LEG_CURRENT = 17.81  # S/A, gm_cell bench at typical and 1 nA
+GM_PER_LEG_CURRENT = 17.745  # S/A, gm_cell bench at typical and 1 nA
 LOAD_RATIO = 4
 MASTER_CURRENT = 2e-9
 MIN_MASTER_FINGERS = 43

@@ -9,14 +9,14 @@ xtail_a tail_a bias vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1
 xtail_b tail_b bias vdd vdd sg13_lv_pmos w=0.15u l=100u ng=1
 
 * DOUBLET PAIRS
-* Width ratio m = 5 in units of 1 x 24 um. The unit sets Vsd = Vsg of the pairs,
+* Width ratio m = 5 in units of 1 x 28 um. The unit sets Vsd = Vsg of the pairs,
 * which must stay above 4 UT + 50 mV at fast_hot on the smallest stage while the
 * tails keep 0.17 V at slow_cold on the largest.
 * The inn devices drain into outp, so the cell is non-inverting.
-xa_inp outn inp tail_a vdd sg13_lv_pmos w=5u l=24u ng=5
-xa_inn outp inn tail_a vdd sg13_lv_pmos w=1u l=24u ng=1
-xb_inp outn inp tail_b vdd sg13_lv_pmos w=1u l=24u ng=1
-xb_inn outp inn tail_b vdd sg13_lv_pmos w=5u l=24u ng=5
+xa_inp outn inp tail_a vdd sg13_lv_pmos w=5u l=28u ng=5
+xa_inn outp inn tail_a vdd sg13_lv_pmos w=1u l=28u ng=1
+xb_inp outn inp tail_b vdd sg13_lv_pmos w=1u l=28u ng=1
+xb_inn outp inn tail_b vdd sg13_lv_pmos w=5u l=28u ng=5
 
 * WIRE LOADS
 cwire_tail_a tail_a vdd 5f
