@@ -4,7 +4,7 @@ TOOLS := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/icefall_step.toml
 SIM := build/signoff/icefall_step.sim
 
-.PHONY: all response design test signoff pending headroom clean
+.PHONY: all response plots design test signoff pending headroom clean
 
 all: response
 
@@ -18,6 +18,10 @@ $(VENV)/ready: requirements.txt
 response: $(VENV)/ready
 	$(TOOLS) signoff sim $(CONFIG) response --corner typical
 	$(PYTHON) -m icefall.plot response $(SIM).response/spec/response/typical build/response.png
+
+# The committed response plot is the main job's plot
+plots: response
+	cp build/response.png doc/response.png
 
 # DESIGN
 design: $(VENV)/ready

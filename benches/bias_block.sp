@@ -1,94 +1,107 @@
 bias block bench
 
 * SUPPLIES
-* Every supply ramps in 100 us, so the transient below is the start-up. The operating
-* points take the DC values.
-Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
-Vload load_supply 0 dc {vdd} pwl(0 0 100u {vdd})
-Vreference reference_supply 0 dc {vdd} pwl(0 0 100u {vdd})
+* The operating points come from a transient, which reads each source's waveform, so
+* every source is a flat PWL until the start-up transient gives it its steps.
+Vdd vdd 0 pwl(0 {vdd} 1 {vdd})
+Vload load_supply 0 pwl(0 {vdd} 1 {vdd})
+Vreference reference_supply 0 pwl(0 {vdd} 1 {vdd})
 
 * PTAT REFERENCE
-* 2 nA at 27 C, a 10% step at 16 ms, and a 30 mV compliance below its own supply
+* 2 nA at 27 C, a 10% step at 16 ms, a 30 mV compliance below its own supply, and
+* 100 fF of pin wiring
 Breference reference_supply reference_out
 + I = 2n*(temper+273.15)/300.15*(1+0.1*u(time-16m))*(1-exp(-max(v(reference_supply)-v(reference_out),0)/30m))
 Vreference_meter reference_out iref 0
+Creference_pin reference_out 0 100f
 Btemperature temperature 0 V = temper
 
 * CODE
-* Code 8, then code 9 at 10 ms. The operating points alter the DC values.
-Vcode0 code0 0 dc 0 pwl(0 0 10m 0 10.01m {vdd})
-Vcode1 code1 0 dc 0 pwl(0 0 100u 0)
-Vcode2 code2 0 dc 0 pwl(0 0 100u 0)
-Vcode3 code3 0 dc {vdd} pwl(0 0 100u {vdd})
+Vcode0 code0 0 pwl(0 0 1 0)
+Vcode1 code1 0 pwl(0 0 1 0)
+Vcode2 code2 0 pwl(0 0 1 0)
+Vcode3 code3 0 pwl(0 {vdd} 1 {vdd})
 
 Xbias vdd 0 iref code0 code1 code2 code3 int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3
 + int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb bias
 
 * STAGE DIODES
-* One diode-connected PMOS per leg, on a supply of its own so that the block's own
-* supply current can be read apart from the legs
+* Each leg drives the PMOS diode of its block, on a supply of its own so that the
+* block's own supply current can be read apart from the legs
 Vmeter_int1_stage1 load_supply load_int1_stage1 0
-Xload_int1_stage1 int1_stage1 int1_stage1 load_int1_stage1 load_int1_stage1 sg13_lv_pmos w=0.15u l=20u
+Xload_int1_stage1 int1_stage1 int1_stage1 load_int1_stage1 load_int1_stage1 sg13_lv_pmos w=0.15u l=100u
 Vmeter_int1_stage2 load_supply load_int1_stage2 0
-Xload_int1_stage2 int1_stage2 int1_stage2 load_int1_stage2 load_int1_stage2 sg13_lv_pmos w=0.15u l=20u
+Xload_int1_stage2 int1_stage2 int1_stage2 load_int1_stage2 load_int1_stage2 sg13_lv_pmos w=0.15u l=100u
 Vmeter_int1_stage3 load_supply load_int1_stage3 0
-Xload_int1_stage3 int1_stage3 int1_stage3 load_int1_stage3 load_int1_stage3 sg13_lv_pmos w=0.15u l=20u
+Xload_int1_stage3 int1_stage3 int1_stage3 load_int1_stage3 load_int1_stage3 sg13_lv_pmos w=0.15u l=100u
 Vmeter_int2_stage1 load_supply load_int2_stage1 0
-Xload_int2_stage1 int2_stage1 int2_stage1 load_int2_stage1 load_int2_stage1 sg13_lv_pmos w=0.15u l=20u
+Xload_int2_stage1 int2_stage1 int2_stage1 load_int2_stage1 load_int2_stage1 sg13_lv_pmos w=0.15u l=100u
 Vmeter_int2_stage2 load_supply load_int2_stage2 0
-Xload_int2_stage2 int2_stage2 int2_stage2 load_int2_stage2 load_int2_stage2 sg13_lv_pmos w=0.15u l=20u
+Xload_int2_stage2 int2_stage2 int2_stage2 load_int2_stage2 load_int2_stage2 sg13_lv_pmos w=0.15u l=100u
 Vmeter_int2_stage3 load_supply load_int2_stage3 0
-Xload_int2_stage3 int2_stage3 int2_stage3 load_int2_stage3 load_int2_stage3 sg13_lv_pmos w=0.15u l=20u
+Xload_int2_stage3 int2_stage3 int2_stage3 load_int2_stage3 load_int2_stage3 sg13_lv_pmos w=0.15u l=100u
 Vmeter_int3_stage1 load_supply load_int3_stage1 0
-Xload_int3_stage1 int3_stage1 int3_stage1 load_int3_stage1 load_int3_stage1 sg13_lv_pmos w=0.15u l=20u
+Xload_int3_stage1 int3_stage1 int3_stage1 load_int3_stage1 load_int3_stage1 sg13_lv_pmos w=0.15u l=100u
 Vmeter_int3_stage2 load_supply load_int3_stage2 0
-Xload_int3_stage2 int3_stage2 int3_stage2 load_int3_stage2 load_int3_stage2 sg13_lv_pmos w=0.15u l=20u
+Xload_int3_stage2 int3_stage2 int3_stage2 load_int3_stage2 load_int3_stage2 sg13_lv_pmos w=0.15u l=100u
 Vmeter_int1_cmfb load_supply load_int1_cmfb 0
-Xload_int1_cmfb int1_cmfb int1_cmfb load_int1_cmfb load_int1_cmfb sg13_lv_pmos w=0.15u l=20u
+Xload_int1_cmfb int1_cmfb int1_cmfb load_int1_cmfb load_int1_cmfb sg13_lv_pmos w=0.15u l=30u
 Vmeter_int2_cmfb load_supply load_int2_cmfb 0
-Xload_int2_cmfb int2_cmfb int2_cmfb load_int2_cmfb load_int2_cmfb sg13_lv_pmos w=0.15u l=20u
+Xload_int2_cmfb int2_cmfb int2_cmfb load_int2_cmfb load_int2_cmfb sg13_lv_pmos w=0.15u l=30u
 Vmeter_int3_cmfb load_supply load_int3_cmfb 0
-Xload_int3_cmfb int3_cmfb int3_cmfb load_int3_cmfb load_int3_cmfb sg13_lv_pmos w=0.15u l=20u
+Xload_int3_cmfb int3_cmfb int3_cmfb load_int3_cmfb load_int3_cmfb sg13_lv_pmos w=0.15u l=30u
 
 .control
+* The servos have a second, dead operating point at slow_cold, so the operating
+* point comes from a 20 ms transient from zero.
+optran 0 0 0 10u 20m 0
 set legs = ( int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3 int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb )
-let supply_value = @vdd[dc]
-let master_fingers = 71
-let fingers_int1_stage1 = 85
-let fingers_int1_stage2 = 6
-let fingers_int1_stage3 = 85
-let fingers_int2_stage1 = 13
-let fingers_int2_stage2 = 19
-let fingers_int2_stage3 = 32
-let fingers_int3_stage1 = 20
-let fingers_int3_stage2 = 20
-let fingers_int1_cmfb = 44
-let fingers_int2_cmfb = 16
-let fingers_int3_cmfb = 10
+let master_fingers = 82
+let fingers_int1_stage1 = 100
+let fingers_int1_stage2 = 7
+let fingers_int1_stage3 = 100
+let fingers_int2_stage1 = 16
+let fingers_int2_stage2 = 22
+let fingers_int2_stage3 = 37
+let fingers_int3_stage1 = 22
+let fingers_int3_stage2 = 22
+let fingers_int1_cmfb = 52
+let fingers_int2_cmfb = 19
+let fingers_int3_cmfb = 11
 set worst_margin = 1
 set worst_device = none
 set worst_code = none
+let worst_bottom_mismatch = 0
 
 * CODE SWEEP
 * Master current and headroom at codes 0, 8 and 15
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+
 foreach code 0 8 15
+  let low = 0*vector(4)
+  let low[2] = 1
+  let high = low
+  let high[1] = $supply
+  let high[3] = $supply
   if $code = 0
-    alter vcode0 dc = 0
-    alter vcode1 dc = 0
-    alter vcode2 dc = 0
-    alter vcode3 dc = 0
+    alter @vcode0[pwl] = low
+    alter @vcode1[pwl] = low
+    alter @vcode2[pwl] = low
+    alter @vcode3[pwl] = low
   end
   if $code = 8
-    alter vcode0 dc = 0
-    alter vcode1 dc = 0
-    alter vcode2 dc = 0
-    alter vcode3 dc = $&supply_value
+    alter @vcode0[pwl] = low
+    alter @vcode1[pwl] = low
+    alter @vcode2[pwl] = low
+    alter @vcode3[pwl] = high
   end
   if $code = 15
-    alter vcode0 dc = $&supply_value
-    alter vcode1 dc = $&supply_value
-    alter vcode2 dc = $&supply_value
-    alter vcode3 dc = $&supply_value
+    alter @vcode0[pwl] = high
+    alter @vcode1[pwl] = high
+    alter @vcode2[pwl] = high
+    alter @vcode3[pwl] = high
   end
   op
   let supply = v(vdd)
@@ -135,49 +148,70 @@ foreach code 0 8 15
   end
 
 * HEADROOM
-* Vds minus 4 UT + 50 mV of every device whose current matters. Switches and
-* inverters are left out: they sit in triode by design.
+* Vds minus 4 UT + 50 mV of every device whose current matters. The kit reports a
+* PMOS Vds as a positive source to drain voltage. Switches and inverters sit in
+* triode by design. The cascodes hold the bank's bottom devices at their input
+* device's Vds, so their figure is how far each leg's bottom Vds is from the master's.
   let kelvin = v(temperature) + 273.15
   let need = 4*8.617333e-5*kelvin + 0.05
-  let margin_reference = v(iref) - v(xbias.ref_rail) - need
-  let margin_reference_follower = v(vdd) - v(xbias.ref_gate) - need
-  let margin_reference_sink = v(xbias.ref_gate) - need
-  let margin_reference_lift = v(xbias.ref_rail) - need
-  let margin_fixed_units = v(xbias.dac_out) - v(xbias.ref_rail) - need
-  let margin_bit0_unit = v(xbias.bit0_drain) - v(xbias.ref_rail) - need
-  let margin_bit1_unit = v(xbias.bit1_drain) - v(xbias.ref_rail) - need
-  let margin_bit2_unit = v(xbias.bit2_drain) - v(xbias.ref_rail) - need
-  let margin_bit3_unit = v(xbias.bit3_drain) - v(xbias.ref_rail) - need
-  let margin_turn_diode = v(vdd) - v(xbias.dac_out) - need
-  let margin_turn_mirror = v(vdd) - v(xbias.master_drain) - need
-  let margin_master = v(xbias.master_drain) - v(xbias.master_rail) - need
-  let margin_master_follower = v(vdd) - v(xbias.master_gate) - need
-  let margin_master_sink = v(xbias.master_gate) - need
-  let margin_master_lift = v(xbias.master_rail) - need
-  foreach leg $legs
-    let margin_{$leg} = v({$leg}) - v(xbias.master_rail) - need
-  end
-  foreach device reference reference_follower reference_sink reference_lift fixed_units bit0_unit bit1_unit bit2_unit bit3_unit turn_diode turn_mirror master master_follower master_sink master_lift $legs
-    let this_margin = margin_$device
+  foreach device reference_cascode reference_lift reference_follower reference_sink fixed_cascode bit0_cascode bit1_cascode bit2_cascode bit3_cascode master_cascode master_lift master_follower master_sink
+    let this_margin = @n.xbias.x{$device}.nsg13_lv_nmos[vds] - need
     if this_margin lt $worst_margin
       set worst_margin = $&this_margin
       set worst_device = $device
       set worst_code = $code
     end
   end
+  foreach device turn_diode turn_mirror reference_follower_load reference_cascode_feed master_follower_load master_cascode_feed
+    let this_margin = @n.xbias.x{$device}.nsg13_lv_pmos[vds] - need
+    if this_margin lt $worst_margin
+      set worst_margin = $&this_margin
+      set worst_device = $device
+      set worst_code = $code
+    end
+  end
+  foreach leg $legs
+    let this_margin = @n.xbias.x{$leg}_cascode.nsg13_lv_nmos[vds] - need
+    if this_margin lt $worst_margin
+      set worst_margin = $&this_margin
+      set worst_device = {$leg}_cascode
+      set worst_code = $code
+    end
+    let mismatch = abs(@n.xbias.x{$leg}.nsg13_lv_nmos[vds] - @n.xbias.xmaster.nsg13_lv_nmos[vds])
+    if mismatch gt worst_bottom_mismatch
+      let worst_bottom_mismatch = mismatch
+    end
+  end
 end
 let margin_mv = $worst_margin*1000
 echo "margin_mv = $&margin_mv"
 echo "worst headroom: $worst_device at code $worst_code"
+let bottom_vds_mismatch_mv = worst_bottom_mismatch*1000
+echo "bottom_vds_mismatch_mv = $&bottom_vds_mismatch_mv"
 
 * START-UP AND STEPS
 * Supply ramp at 0, code 8 to 9 at 10 ms, Iref +10% at 16 ms
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = $&supply_value
+let ramp = 0*vector(4)
+let ramp[0] = 0
+let ramp[1] = 0
+let ramp[2] = 100e-6
+let ramp[3] = $supply
+alter @vdd[pwl] = ramp
+alter @vload[pwl] = ramp
+alter @vreference[pwl] = ramp
+alter @vcode3[pwl] = ramp
+let step = 0*vector(4)
+let step[0] = 10e-3
+let step[1] = 0
+let step[2] = 10.01e-3
+let step[3] = $supply
+let low = 0*vector(4)
+let low[2] = 1
+alter @vcode0[pwl] = step
+alter @vcode1[pwl] = low
+alter @vcode2[pwl] = low
 save @n.xbias.xmaster.nsg13_lv_nmos[ide] vdd#branch
-tran 5u 22m 0 5u
+tran 5u 22m 0 5u uic
 let master = @n.xbias.xmaster.nsg13_lv_nmos[ide]
 meas tran settled find master at=9.9m
 meas tran before_code find master at=9.99m
@@ -192,7 +226,7 @@ let before_step = time lt 10e-3
 let startup_ms = vecmax(time*outside*before_step)*1000
 let code_overshoot = (peak_code - after_code)/(after_code - before_code)*100
 let reference_overshoot = (peak_reference - after_reference)/(after_reference - after_code)*100
-let power = -supply_average*supply_value*1e9
+let power = -supply_average*$supply*1e9
 echo "startup_ms = $&startup_ms"
 echo "startup_error_pct = $&startup_error"
 echo "code_step_overshoot_pct = $&code_overshoot"

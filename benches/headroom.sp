@@ -8,6 +8,9 @@ vvdd vdd vss {vdd}
 vdrive drive vss dc 0
 
 .control
+* The bias servos have a second, dead operating point at slow_cold, so the
+* operating point comes from a 20 ms transient from zero.
+optran 0 0 0 10u 20m 0
 tran 100u 20m
 let last = length(time) - 1
 
@@ -21,128 +24,41 @@ echo "cm_offset_int3_mv = $&cm_offset_int3_mv"
 
 * DEVICES
 echo -n > headroom.txt
-let vds = @n.xdut.xbias.xreference.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xreference $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xreference_follower.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xreference_follower $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xreference_sink.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xreference_sink $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xreference_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xreference_cascode $&vds" >> headroom.txt
 unlet vds
 let vds = @n.xdut.xbias.xreference_lift.nsg13_lv_nmos[vds]
 echo "margin xdut.xbias.xreference_lift $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed1.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed1 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xreference_follower.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xreference_follower $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed2.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed2 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xreference_follower_load.nsg13_lv_pmos[vds]
+echo "margin xdut.xbias.xreference_follower_load $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed3.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed3 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xreference_sink.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xreference_sink $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed4.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed4 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xreference_cascode_feed.nsg13_lv_pmos[vds]
+echo "margin xdut.xbias.xreference_cascode_feed $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed5.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed5 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xreference_cascode_bias.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xreference_cascode_bias $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed6.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed6 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xfixed_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xfixed_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed7.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed7 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xbit0_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xbit0_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed8.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed8 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xbit1_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xbit1_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed9.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed9 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xbit2_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xbit2_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xfixed10.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed10 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed11.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed11 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed12.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed12 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed13.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed13 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed14.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed14 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed15.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed15 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed16.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed16 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed17.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed17 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed18.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed18 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed19.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed19 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed20.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed20 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed21.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed21 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xfixed22.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xfixed22 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit0_unit1.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit0_unit1 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit1_unit1.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit1_unit1 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit1_unit2.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit1_unit2 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit2_unit1.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit2_unit1 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit2_unit2.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit2_unit2 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit2_unit3.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit2_unit3 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit2_unit4.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit2_unit4 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit3_unit1.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit3_unit1 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit3_unit2.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit3_unit2 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit3_unit3.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit3_unit3 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit3_unit4.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit3_unit4 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit3_unit5.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit3_unit5 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit3_unit6.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit3_unit6 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit3_unit7.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit3_unit7 $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xbit3_unit8.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xbit3_unit8 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xbit3_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xbit3_cascode $&vds" >> headroom.txt
 unlet vds
 let vds = @n.xdut.xbias.xturn_diode.nsg13_lv_pmos[vds]
 echo "margin xdut.xbias.xturn_diode $&vds" >> headroom.txt
@@ -150,50 +66,59 @@ unlet vds
 let vds = @n.xdut.xbias.xturn_mirror.nsg13_lv_pmos[vds]
 echo "margin xdut.xbias.xturn_mirror $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xmaster.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xmaster $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xmaster_follower.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xmaster_follower $&vds" >> headroom.txt
-unlet vds
-let vds = @n.xdut.xbias.xmaster_sink.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xmaster_sink $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xmaster_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xmaster_cascode $&vds" >> headroom.txt
 unlet vds
 let vds = @n.xdut.xbias.xmaster_lift.nsg13_lv_nmos[vds]
 echo "margin xdut.xbias.xmaster_lift $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint1_stage1.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint1_stage1 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xmaster_follower.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xmaster_follower $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint1_stage2.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint1_stage2 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xmaster_follower_load.nsg13_lv_pmos[vds]
+echo "margin xdut.xbias.xmaster_follower_load $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint1_stage3.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint1_stage3 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xmaster_sink.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xmaster_sink $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint2_stage1.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint2_stage1 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xmaster_cascode_feed.nsg13_lv_pmos[vds]
+echo "margin xdut.xbias.xmaster_cascode_feed $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint2_stage2.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint2_stage2 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xmaster_cascode_bias.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xmaster_cascode_bias $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint2_stage3.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint2_stage3 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xint1_stage1_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint1_stage1_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint3_stage1.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint3_stage1 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xint1_stage2_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint1_stage2_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint3_stage2.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint3_stage2 $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xint1_stage3_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint1_stage3_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint1_cmfb.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint1_cmfb $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xint2_stage1_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint2_stage1_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint2_cmfb.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint2_cmfb $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xint2_stage2_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint2_stage2_cascode $&vds" >> headroom.txt
 unlet vds
-let vds = @n.xdut.xbias.xint3_cmfb.nsg13_lv_nmos[vds]
-echo "margin xdut.xbias.xint3_cmfb $&vds" >> headroom.txt
+let vds = @n.xdut.xbias.xint2_stage3_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint2_stage3_cascode $&vds" >> headroom.txt
+unlet vds
+let vds = @n.xdut.xbias.xint3_stage1_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint3_stage1_cascode $&vds" >> headroom.txt
+unlet vds
+let vds = @n.xdut.xbias.xint3_stage2_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint3_stage2_cascode $&vds" >> headroom.txt
+unlet vds
+let vds = @n.xdut.xbias.xint1_cmfb_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint1_cmfb_cascode $&vds" >> headroom.txt
+unlet vds
+let vds = @n.xdut.xbias.xint2_cmfb_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint2_cmfb_cascode $&vds" >> headroom.txt
+unlet vds
+let vds = @n.xdut.xbias.xint3_cmfb_cascode.nsg13_lv_nmos[vds]
+echo "margin xdut.xbias.xint3_cmfb_cascode $&vds" >> headroom.txt
 unlet vds
 let vds = @n.xdut.xint1.xstage1.xdiode.nsg13_lv_pmos[vds]
 echo "margin xdut.xint1.xstage1.xdiode $&vds" >> headroom.txt

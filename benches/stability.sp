@@ -8,7 +8,9 @@ vvss vss 0 0
 vvcm vcm vss 0.55
 vvdd vdd vss {vdd}
 vreference reference_supply vss 1.2
-breference reference_supply iref i=2n*(temper+273.15)/300.15
+* PTAT reference with 30 mV of compliance and 100 fF of pin wiring, as in the testbench
+breference reference_supply iref i=2n*(temper+273.15)/300.15*(1-exp(-max(v(reference_supply)-v(iref),0)/30m))
+creference_pin iref vss 100f
 esource_p inp vcm vss vss 0
 esource_n inn vcm vss vss 0
 cload_p outp vss 1p
@@ -34,6 +36,9 @@ iinject2 vss control2 dc 0 ac 0
 iinject3 vss control3 dc 0 ac 0
 
 .control
+* The bias servos have a second, dead operating point at slow_cold, so the
+* operating point comes from a 20 ms transient from zero.
+optran 0 0 0 10u 20m 0
 let loop = 1
 while loop < 4
   set vsource = vinject{$&loop}

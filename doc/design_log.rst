@@ -72,8 +72,55 @@ code search at 27 C and 1.2 V, 91 Hz at slow_cold and 117 Hz at fast_hot.
   master's drain sat 0.3 V above the legs' drains at slow_cold and 0.65 V below
   them at fast_hot, so the leg ratios drifted between the trim conditions and the
   corner.
-- Fix. Every NMOS mirror gets cascodes of matched current density, so each
-  bottom device sees the same drain voltage.
+- Fix. Every bank device has a cascode with one 0.3 x 10 um finger a unit, and
+  the input devices (reference and master) have one too, so each bottom device
+  sees the drain voltage of its input device. A diode on the lifted rail sets
+  each cascode gate line. The bias block bench at code 8 now gives leg errors of
+  +0.06 to +0.22% at typical and -0.56 to -0.23% at slow_cold.
+- Still open. At fast_hot the follower lifts the master's drain only 19 mV above
+  the cascode's source, so the master's cascode runs in triode and every leg is
+  1.9 to 3.0% high (bias block bench, fast_hot). The error is common to all legs,
+  so it moves the cutoff and not the shape.
+
+Cascodes fed from the DAC held the bias dead
+--------------------------------------------
+
+The first cascode gate lines took their current from the PMOS turnaround. At
+slow_cold the bias block stayed at zero current after the supply ramp.
+
+- Cause. With no DAC current the cascode gates sat at the rail, so the reference
+  cascode blocked Iref and the DAC stayed off. The state is stable.
+- Fix. Each cascode gate line takes a tenth of its follower's current through a
+  PMOS mirror. The follower runs whenever the supply is up, so the dead state is
+  gone. The transient from the supply ramp settles at every corner.
+
+Operating point at slow_cold
+----------------------------
+
+ngspice's operating point did not converge at slow_cold (gmin and source
+stepping failed), and its short fallback transient left the bias half started.
+
+- Cause. The servo loops and the start-up path give the circuit a second,
+  nearly dead solution that the Newton iteration runs into.
+- Fix. Every filter bench and the bias block bench take their operating point
+  from a 20 ms transient from zero (`optran 0 0 0 10u 20m 0`). At typical and
+  fast_hot it lands on the same point as the Newton solution. A 50 us step
+  stopped with a too small timestep at fast_hot, 10 us does not.
+
+Gate current of the servo followers
+-----------------------------------
+
+A 0.15 x 400 um follower at 2 nA, chosen to lift the master's drain at
+fast_hot, cut the master current by 11% at typical. The PMOS compensation caps of
+the first bias block, with their gates on the same nodes, cost another 3%.
+
+- Cause. Thin-oxide gate current grows steeply with Vgs. The follower at 0.35 V
+  drew 120 pA (2 pA per um2) from the high-impedance input node at typical, and
+  a 900 um2 MOS cap draws tens of pA.
+- Fix. 1 pF cap_cmim compensation and 0.15 x 200 um followers at about 2.2 nA.
+  They take 1.0% of Iref at slow_cold, 1.9% at typical and 3.5% at fast_hot.
+  This is the reason the master's cascode cannot be kept in saturation at
+  fast_hot.
 
 DAC off switches leak by tunnelling
 -----------------------------------
@@ -83,3 +130,47 @@ At fast_hot an off steering switch leaked 1.1 to 1.3 pA, 6.4% of a 76 pA unit.
 - Cause. Gate to drain tunnelling in the thin oxide at about -1.1 V, with the
   gate at vss and the drain on the dump at vdd.
 - Fix. A smaller gate to drain voltage on the off switch.
+
+Recorded attempts at missed rows
+================================
+
+Cutoff after trim at fast_hot
+-----------------------------
+
+The row asks for 95 to 105 Hz with the code chosen at 27 C and 1.2 V for the
+corner's process. Figures are from the trim bench.
+
+1. Follower servos and lifted rails without cascodes (the first bias block). The
+   master's drain sat 0.65 V below the legs' drains, and the trimmed cutoff was
+   117 Hz at fast_hot (91 Hz at slow_cold).
+2. Cascodes on every bank device, followers of 0.15 x 200 um at about 1.5 nA.
+   108.6 Hz at fast_hot with code 4, 98.0 Hz at slow_cold (whole sign-off run
+   before this entry).
+3. The same with the followers at about 2.2 nA, which lifts the master's drain
+   further at 70 C but costs gate current at every corner. 106.3 Hz at fast_hot
+   with code 4, 97.8 Hz at slow_cold, and the untrimmed cutoff at typical moved
+   from 109.2 to 107.5 Hz. This is the present design, and the whole sign-off
+   run gives the same figures.
+
+From 27 C to 70 C at the fast process the leg currents still rise by 2.6% and the
+DAC's by 0.8% (bias block bench), and the core adds about 2.6% of its own, while
+one code step is 3.5%. The remaining ways are a servo that holds the master's
+cascode in saturation at fast_hot without gate current on the input node, and a
+start-up path for it.
+
+Headroom
+--------
+
+The row is the project's own. It asks every signal-path and bias device for at
+least 4 UT + 50 mV of Vds, from the headroom bench.
+
+1. The 2 x 4 um pair unit left the smallest stage's pair at 0.09 V at fast_hot
+   (see Input pair headroom against tail headroom).
+2. The 1 x 28 um unit met the row for the core, with 7.5 mV at fast_hot.
+3. The cascoded bank (present design) meets it at typical with 0.2 mV to spare,
+   and misses it at slow_cold (-60 mV on the cascodes of the 2.4 nA INT1 legs,
+   whose drains sit on a 0.5 V PMOS diode) and at fast_hot (-149 mV on the
+   master's cascode). Whole sign-off run of the present design.
+
+A lower lift and a lower cascode gate line at slow_cold, and the servo above at
+fast_hot, are the next steps.

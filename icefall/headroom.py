@@ -29,6 +29,9 @@ RULES = (
          "DAC steering switches run in triode or off on purpose"),
     Rule(None, "xdut.xbias", ("*inverter*",),
          "code inverters sit at the rails on purpose"),
+    Rule(None, "xdut.xbias", ("xreference", "xmaster", "x*_unit*", "xint?_stage?", "xint?_cmfb"),
+         "cascodes hold the bank's bottom devices at their input device's Vds, which the "
+         "bias block bench reports"),
     Rule("cmfb_diode", "*.xcmfb", ("xcontrol", "xsense"),
          "the CMFB loop sets their current, so a low Vds shows as a common-mode offset"),
 )
@@ -266,6 +269,9 @@ def deck(devices):
         "vdrive drive vss dc 0",
         "",
         ".control",
+        "* The bias servos have a second, dead operating point at slow_cold, so the",
+        "* operating point comes from a 20 ms transient from zero.",
+        "optran 0 0 0 10u 20m 0",
         f"tran {TRANSIENT_STEP} {TRANSIENT_STOP}",
         "let last = length(time) - 1",
         "",

@@ -183,3 +183,40 @@ def test_design_table_prints():
     assert run.returncode == 0, run.stderr
     for name in ("int1_stage1", "int3_stage2", "int3_cmfb", "master fingers", "V3 scale", "tail power"):
         assert name in run.stdout
+
+
+# BANK IN THE NETLIST
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def netlist_fingers(text, instance):
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance:
+            for field in fields:
+                if field.startswith("ng="):
+                    return int(field[3:])
+            return 1
+    raise KeyError(instance)
+
+
+def test_bias_netlist_has_the_design_finger_counts(typical):
+    text = (ROOT / "spice" / "bias.spice").read_text()
+    assert netlist_fingers(text, "xmaster") == typical.master_fingers
+    assert netlist_fingers(text, "xmaster_cascode") == typical.master_fingers
+    for leg in typical.legs:
+        assert netlist_fingers(text, f"x{leg.name}") == leg.fingers, leg.name
+        assert netlist_fingers(text, f"x{leg.name}_cascode") == leg.fingers, leg.name
+
+
+def test_bias_bench_reads_the_design_finger_counts(typical):
+    text = (ROOT / "benches" / "bias_block.sp").read_text()
+    assert f"let master_fingers = {typical.master_fingers}" in text
+    for leg in typical.legs:
+        assert f"let fingers_{leg.name} = {leg.fingers}" in text
+
+
+def test_netlist_fingers_fails_on_a_missing_instance():
+    with pytest.raises(KeyError):
+        netlist_fingers("xmaster a b c d sg13_lv_nmos ng=82\n", "xleg")

@@ -27,6 +27,11 @@ xbit_steer out code drain vss sg13_lv_nmos w=0.15u l=1u
 xbit_dump vdd code_bar drain vss sg13_lv_nmos w=0.15u l=1u
 xcode vdd vss code code_bar inverter
 xcompensation gate out gate gate sg13_lv_pmos w=30u l=30u
+xfixed_unit1 tap gate rail vss sg13_lv_nmos w=0.3u l=60u
+xfixed_cascode out cascode_gate tap vss sg13_lv_nmos w=0.3u l=10u
+xint1_stage2 leg_tap gate rail vss sg13_lv_nmos w=2.1u l=40u ng=7
+xint1_stage2_cascode out cascode_gate leg_tap vss sg13_lv_nmos w=2.1u l=10u ng=7
+xmaster_lift rail rail vss vss sg13_lv_nmos w=0.6u l=200u ng=4
 .ends bias
 
 .subckt filter vdd vss in out code

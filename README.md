@@ -3,7 +3,7 @@
 icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
 EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It cuts off at
 100 Hz after a 4-bit trim and falls at an asymptotic -30 dB/dec, from the chip's
-1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C), at about 50 nW. The filter is fully
+1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C), at about 45 nW. The filter is fully
 differential, and each of its three integrators holds its output common mode
 with its own CMFB loop, so ripple on the shared rail reaches the differential
 output only through mismatch.
@@ -24,13 +24,41 @@ under a differential-difference-pair CMFB, and two 20 pF MIM capacitors.
             ^              ^              ^      |
             +--------------+--------------+------+   -Vout into every integrator
 
- iref, code[3:0] --> [bias: steering DAC and NMOS mirror bank] --> one current per stage and CMFB
+ iref, code[3:0] --> [bias: steering DAC and cascoded NMOS mirror bank] --> one current per stage and CMFB
  vcm --> the CMFB of each integrator
 ```
 
 ## Results
 
-RESULTS_TABLE
+The table is copied from spec/table.md of the whole sign-off run of 25 December
+2026 (`signoff run signoff/icefall_step.toml`, signoff 1.6c), on the schematic at
+the typical, slow_cold and fast_hot corners. Its verdict was SIGNOFF OPEN. The
+unmet rows stand in signoff/pending with their reasons.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 106.34 | Hz | fast_hot | 97.78 | 106.34 | missed on the schematic |
+| least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.537 | dB/dec | slow_cold | -29.537 | -27.77 | met on the schematic |
+| -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 107.45 | Hz | typical | 107.45 | 107.45 | met on the schematic |
+| differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.22322 | dB | fast_hot | -0.22322 | -0.13468 | met on the schematic |
+| supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 43.594 | dB | slow_cold sample 16 | 43.594 | 78.718 | met on the schematic |
+| stretch goal for the supply rejection | at least 55 | 43.594 | dB | slow_cold sample 16 | 43.594 | 78.718 | missed on the schematic (stretch) |
+| THD at 30 Hz and 60 mV peak differential | at most 2 | 0.41959 | % | fast_hot vin_peak=0.06 | 0.39635 | 0.41959 | met on the schematic |
+| THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1626 | % | slow_cold vin_peak=0.1 | 1.5475 | 4.1626 | missed on the schematic (stretch) |
+| input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.854 | uVrms | fast_hot | 58.294 | 60.854 | met on the schematic |
+| mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 45.626 | nW | typical | 45.626 | 45.626 | met on the schematic |
+| cutoff at code 0 against the nominal code | at most -20 | -24.877 | % | fast_hot | -27.567 | -24.877 | met on the schematic |
+| cutoff at code 15 against the nominal code | at least 20 | 22.802 | % | fast_hot | 22.802 | 24.381 | met on the schematic |
+| largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 4.2299 | % | slow_cold | 3.356 | 4.2299 | met on the schematic |
+| largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 4.1079 | % | typical sample 8 | 3.5035 | 4.1079 | met on the schematic |
+| worst phase margin of the three CMFB loops | at least 45 | 74.494 | deg | typical | 74.494 | 77.128 | met on the schematic |
+| time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 6.2552 | ms | slow_cold | 2.3119 | 6.2552 | met on the schematic |
+| largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 |  | dB |  |  |  | not measured |
+| smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest | at least 0 | -149.18 | mV | fast_hot | -149.18 | 0.2183 | missed on the schematic |
+
+![Response at typical, code 8](doc/response.png)
+
+doc/response.png is written by `make plots` from the main job.
 
 ## Ports
 
