@@ -7,10 +7,7 @@ icefall-step common-mode loop gain of each integrator
 vvss vss 0 0
 vvcm vcm vss 0.55
 vvdd vdd vss {vdd}
-vreference reference_supply vss 1.2
-* PTAT reference with 30 mV of compliance and 100 fF of pin wiring, as in the testbench
-breference reference_supply iref i=2n*(temper+273.15)/300.15*(1-exp(-max(v(reference_supply)-v(iref),0)/30m))
-creference_pin iref vss 100f
+.include benches/reference.spice
 esource_p inp vcm vss vss 0
 esource_n inn vcm vss vss 0
 cload_p outp vss 1p

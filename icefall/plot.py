@@ -50,8 +50,7 @@ def main(argv=None):
     except post.PostError as error:
         print(f"plot: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

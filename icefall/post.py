@@ -208,6 +208,11 @@ ENTRIES = {
 }
 
 
+def print_figures(figures):
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in ENTRIES:
@@ -219,8 +224,7 @@ def main(argv=None):
     except PostError as error:
         print(f"post {name}: {error}", file=sys.stderr)
         return 1
-    for figure, value in figures.items():
-        print(f"{figure} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
