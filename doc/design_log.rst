@@ -107,11 +107,26 @@ stepping failed), and its short fallback transient left the bias half started.
   fast_hot it lands on the same point as the Newton solution. A 50 us step
   stopped with a too small timestep at fast_hot, 10 us does not.
 
+Tune bench stopped at slow_cold
+------------------------------
+
+In a whole sign-off run the tune bench gave no figure at slow_cold. Every
+operating point stopped with a too small timestep at the iref node.
+
+- Cause. The testbench's Iref was an ideal current source. While the bias starts
+  in the operating point's transient, the reference cannot yet take the current,
+  and the ideal source drives the pin far above any supply.
+- Fix. The test source stops within about 30 mV of its own supply, like a real
+  PTAT reference, and its pin has 100 fF of wiring. The testbench and the
+  stability bench share it. The tune bench then gave all its figures at
+  slow_cold.
+
 Gate current of the servo followers
 -----------------------------------
 
 A 0.15 x 400 um follower at 2 nA, chosen to lift the master's drain at
-fast_hot, cut the master current by 11% at typical. The PMOS compensation caps of
+fast_hot, cut the master current by 11% at typical, in an operating point of the
+bias block with the bench's loads. The PMOS compensation caps of
 the first bias block, with their gates on the same nodes, cost another 3%.
 
 - Cause. Thin-oxide gate current grows steeply with Vgs. The follower at 0.35 V
@@ -144,17 +159,19 @@ corner's process. Figures are from the trim bench.
    master's drain sat 0.65 V below the legs' drains, and the trimmed cutoff was
    117 Hz at fast_hot (91 Hz at slow_cold).
 2. Cascodes on every bank device, followers of 0.15 x 200 um at about 1.5 nA.
-   108.6 Hz at fast_hot with code 4, 98.0 Hz at slow_cold (whole sign-off run
-   before this entry).
+   108.6 Hz at fast_hot and 98.0 Hz at slow_cold (whole sign-off run before
+   this entry).
 3. The same with the followers at about 2.2 nA, which lifts the master's drain
    further at 70 C but costs gate current at every corner. 106.3 Hz at fast_hot
    with code 4, 97.8 Hz at slow_cold, and the untrimmed cutoff at typical moved
    from 109.2 to 107.5 Hz. This is the present design, and the whole sign-off
    run gives the same figures.
 
-From 27 C to 70 C at the fast process the leg currents still rise by 2.6% and the
-DAC's by 0.8% (bias block bench), and the core adds about 2.6% of its own, while
-one code step is 3.5%. The remaining ways are a servo that holds the master's
+From 27 C to 70 C at the fast process and code 4 the leg currents still rise by
+about 2.6% and the DAC's by 0.8%. These come from an operating point of the bias
+block with the bench's loads, run outside the committed benches. The rest of the
+6% rise of the cutoff, about 2.6%, we take to be the core's own, while one code
+step is 3.5%. The remaining ways are a servo that holds the master's
 cascode in saturation at fast_hot without gate current on the input node, and a
 start-up path for it.
 
