@@ -30,6 +30,22 @@ design: $(VENV)/ready
 headroom: $(VENV)/ready
 	$(PYTHON) -m icefall.headroom > benches/headroom.sp
 
+# LAYOUT
+# The integrator's GDS from the kit's PCells, and its picture for the docs
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: gds rules layout_png
+
+gds:
+	$(KLAYOUT) -r layout/integrator.py
+
+# Our own measure of LU.b and the wide-metal spacing rules
+rules: $(VENV)/ready gds
+	$(PYTHON) layout/rules.py build/gds/integrator.gds
+
+layout_png: gds
+	$(KLAYOUT) -r layout/picture.py
+
 # TESTS
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -18,9 +18,4 @@ xref_n control vcm tail_n vdd sg13_lv_pmos w=2u l=28u ng=2
 * where their noise current per ampere is lower.
 xcontrol control control vss vss sg13_lv_nmos w=0.15u l=200u ng=1
 xsense sense sense vss vss sg13_lv_nmos w=0.15u l=200u ng=1
-
-* WIRE LOADS
-cwire_tail_p tail_p vss 5f
-cwire_tail_n tail_n vss 5f
-cwire_sense sense vss 5f
 .ends cmfb

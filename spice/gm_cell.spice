@@ -17,8 +17,4 @@ xa_inp outn inp tail_a vdd sg13_lv_pmos w=5u l=28u ng=5
 xa_inn outp inn tail_a vdd sg13_lv_pmos w=1u l=28u ng=1
 xb_inp outn inp tail_b vdd sg13_lv_pmos w=1u l=28u ng=1
 xb_inn outp inn tail_b vdd sg13_lv_pmos w=5u l=28u ng=5
-
-* WIRE LOADS
-cwire_tail_a tail_a vdd 5f
-cwire_tail_b tail_b vdd 5f
 .ends gm_cell

@@ -17,14 +17,14 @@ xload_n outn load_gate vss vss sg13_lv_nmos w=0.6u l=200u ng=4
 xcmfb vdd vss outp outn vcm bias_cmfb control cmfb
 
 * CAPACITORS
-* 20 pF a side at 1.5 fF/um2, bottom plate on vss.
-xcap_p outp vss cap_cmim w=115.47u l=115.47u
-xcap_n outn vss cap_cmim w=115.47u l=115.47u
-
-* WIRE LOADS
-* Estimated routing to the next stages' gates and the CMFB.
-cwire_p outp vss 50f
-cwire_n outn vss 50f
-cwire_control control vss 20f
-cwire_load_gate load_gate vss 20f
+* 20 pF a side as four 5 pF units at 1.5 fF/um2, bottom plate on vss. The kit's
+* PCell stops at 8 pF, and the layout interleaves the two sides' units.
+xcap_p1 outp vss cap_cmim w=57.735u l=57.735u
+xcap_p2 outp vss cap_cmim w=57.735u l=57.735u
+xcap_p3 outp vss cap_cmim w=57.735u l=57.735u
+xcap_p4 outp vss cap_cmim w=57.735u l=57.735u
+xcap_n1 outn vss cap_cmim w=57.735u l=57.735u
+xcap_n2 outn vss cap_cmim w=57.735u l=57.735u
+xcap_n3 outn vss cap_cmim w=57.735u l=57.735u
+xcap_n4 outn vss cap_cmim w=57.735u l=57.735u
 .ends integrator
