@@ -4,7 +4,7 @@ TOOLS := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/icefall_step.toml
 SIM := build/signoff/icefall_step.sim
 
-.PHONY: all response plots design test signoff pending headroom clean
+.PHONY: all response plots design test signoff pending clean
 
 all: response
 
@@ -26,9 +26,6 @@ plots: response
 # DESIGN
 design: $(VENV)/ready
 	$(PYTHON) -m icefall.design
-
-headroom: $(VENV)/ready
-	$(PYTHON) -m icefall.headroom > benches/headroom.sp
 
 # LAYOUT
 # The integrator's GDS from the kit's PCells, and its picture for the docs
@@ -59,3 +56,40 @@ pending:
 
 clean:
 	rm -rf build
+
+# CROSSINGS AND MISMATCH
+# Runs outside sign-off, each of which writes its own section of doc/crossings.rst
+CROSSINGS_CONFIG := crossings/icefall_step_crossings.toml
+CROSSINGS := fast_hot_low_supply slow_cold_high_supply fast_hot_slow_passives slow_cold_fast_passives
+SHORT_BENCHES := trim response headroom stability startup
+MAIN_CORNERS := typical,slow_cold,fast_hot
+SAMPLES := 100
+JOBS := 2
+STAMP = { echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "signoff = $$(signoff --version)"; \
+	echo "commit = $$(git describe --always --dirty)"; }
+
+.PHONY: crossings mismatch
+
+# One run at a time, each in its own folder, with its log and exit status beside it
+crossings: $(VENV)/ready
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	$(STAMP) > build/crossings/stamp
+	for corner in $(CROSSINGS); do \
+	  for bench in $(SHORT_BENCHES); do \
+	    echo "$$bench at $$corner"; \
+	    $(TOOLS) signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner -j 1 \
+	      --out build/crossings/$$corner.$$bench > build/crossings/$$corner.$$bench.log 2>&1; \
+	    echo $$? > build/crossings/$$corner.$$bench.exit; \
+	  done; \
+	done
+	$(PYTHON) -m icefall.crossings crossings build/crossings
+
+# A missed row also ends signoff sim with exit status 1, so the generator reads the samples
+mismatch: $(VENV)/ready
+	rm -rf build/mismatch
+	mkdir -p build/mismatch
+	$(STAMP) > build/mismatch/stamp
+	$(TOOLS) signoff sim $(CONFIG) psrr tune --corner $(MAIN_CORNERS) --samples $(SAMPLES) -j $(JOBS) \
+	  --out build/mismatch/runs > build/mismatch/sim.log 2>&1; echo $$? > build/mismatch/exit
+	$(PYTHON) -m icefall.crossings mismatch build/mismatch --samples $(SAMPLES)

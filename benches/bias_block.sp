@@ -8,10 +8,10 @@ Vload load_supply 0 pwl(0 {vdd} 1 {vdd})
 Vreference reference_supply 0 pwl(0 {vdd} 1 {vdd})
 
 * PTAT REFERENCE
-* 2 nA at 27 C, a 10% step at 16 ms, a 30 mV compliance below its own supply, and
+* 2 nA at 27 C, a 10% step at 90 ms, a 30 mV compliance below its own supply, and
 * 100 fF of pin wiring
 Breference reference_supply reference_out
-+ I = 2n*(temper+273.15)/300.15*(1+0.1*u(time-16m))*(1-exp(-max(v(reference_supply)-v(reference_out),0)/30m))
++ I = 2n*(temper+273.15)/300.15*(1+0.1*u(time-90m))*(1-exp(-max(v(reference_supply)-v(reference_out),0)/30m))
 Vreference_meter reference_out iref 0
 Creference_pin reference_out 0 100f
 Btemperature temperature 0 V = temper
@@ -22,8 +22,9 @@ Vcode1 code1 0 pwl(0 0 1 0)
 Vcode2 code2 0 pwl(0 0 1 0)
 Vcode3 code3 0 pwl(0 {vdd} 1 {vdd})
 
-Xbias vdd 0 iref code0 code1 code2 code3 int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3
-+ int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb bias
+Xbias vdd 0 iref code0 code1 code2 code3 int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2
++ int2_stage3 int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb ref_gate ref_gate master_gate master_gate
++ bias
 
 * STAGE DIODES
 * Each leg drives the PMOS diode of its block, on a supply of its own so that the
@@ -68,13 +69,9 @@ let fingers_int3_stage2 = 22
 let fingers_int1_cmfb = 52
 let fingers_int2_cmfb = 19
 let fingers_int3_cmfb = 11
-set worst_margin = 1
-set worst_device = none
-set worst_code = none
-let worst_bottom_mismatch = 0
 
 * CODE SWEEP
-* Master current and headroom at codes 0, 8 and 15
+* Master current at codes 0, 8 and 15
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
@@ -104,7 +101,6 @@ foreach code 0 8 15
     alter @vcode3[pwl] = high
   end
   op
-  let supply = v(vdd)
   let reference = i(vreference_meter)
   let master = @n.xbias.xmaster.nsg13_lv_nmos[ide]
   let unit = reference/30
@@ -146,51 +142,10 @@ foreach code 0 8 15
     end
     echo "leg_error_max_pct = $&worst_leg"
   end
-
-* HEADROOM
-* Vds minus 4 UT + 50 mV of every device whose current matters. The kit reports a
-* PMOS Vds as a positive source to drain voltage. Switches and inverters sit in
-* triode by design. The cascodes hold the bank's bottom devices at their input
-* device's Vds, so their figure is how far each leg's bottom Vds is from the master's.
-  let kelvin = v(temperature) + 273.15
-  let need = 4*8.617333e-5*kelvin + 0.05
-  foreach device reference_cascode reference_lift reference_follower reference_sink fixed_cascode bit0_cascode bit1_cascode bit2_cascode bit3_cascode master_cascode master_lift master_follower master_sink
-    let this_margin = @n.xbias.x{$device}.nsg13_lv_nmos[vds] - need
-    if this_margin lt $worst_margin
-      set worst_margin = $&this_margin
-      set worst_device = $device
-      set worst_code = $code
-    end
-  end
-  foreach device turn_diode turn_mirror reference_follower_load reference_cascode_feed master_follower_load master_cascode_feed
-    let this_margin = @n.xbias.x{$device}.nsg13_lv_pmos[vds] - need
-    if this_margin lt $worst_margin
-      set worst_margin = $&this_margin
-      set worst_device = $device
-      set worst_code = $code
-    end
-  end
-  foreach leg $legs
-    let this_margin = @n.xbias.x{$leg}_cascode.nsg13_lv_nmos[vds] - need
-    if this_margin lt $worst_margin
-      set worst_margin = $&this_margin
-      set worst_device = {$leg}_cascode
-      set worst_code = $code
-    end
-    let mismatch = abs(@n.xbias.x{$leg}.nsg13_lv_nmos[vds] - @n.xbias.xmaster.nsg13_lv_nmos[vds])
-    if mismatch gt worst_bottom_mismatch
-      let worst_bottom_mismatch = mismatch
-    end
-  end
 end
-let margin_mv = $worst_margin*1000
-echo "margin_mv = $&margin_mv"
-echo "worst headroom: $worst_device at code $worst_code"
-let bottom_vds_mismatch_mv = worst_bottom_mismatch*1000
-echo "bottom_vds_mismatch_mv = $&bottom_vds_mismatch_mv"
 
 * START-UP AND STEPS
-* Supply ramp at 0, code 8 to 9 at 10 ms, Iref +10% at 16 ms
+* Supply ramp at 0, code 8 to 9 at 60 ms, Iref +10% at 90 ms
 let ramp = 0*vector(4)
 let ramp[0] = 0
 let ramp[1] = 0
@@ -201,9 +156,9 @@ alter @vload[pwl] = ramp
 alter @vreference[pwl] = ramp
 alter @vcode3[pwl] = ramp
 let step = 0*vector(4)
-let step[0] = 10e-3
+let step[0] = 60e-3
 let step[1] = 0
-let step[2] = 10.01e-3
+let step[2] = 60.01e-3
 let step[3] = $supply
 let low = 0*vector(4)
 let low[2] = 1
@@ -211,18 +166,18 @@ alter @vcode0[pwl] = step
 alter @vcode1[pwl] = low
 alter @vcode2[pwl] = low
 save @n.xbias.xmaster.nsg13_lv_nmos[ide] vdd#branch
-tran 5u 22m 0 5u uic
+tran 10u 120m 0 10u uic
 let master = @n.xbias.xmaster.nsg13_lv_nmos[ide]
-meas tran settled find master at=9.9m
-meas tran before_code find master at=9.99m
-meas tran after_code find master at=15.99m
-meas tran peak_code max master from=10m to=15.99m
-meas tran after_reference find master at=21.99m
-meas tran peak_reference max master from=16m to=21.99m
-meas tran supply_average avg i(vdd) from=8m to=9.9m
+meas tran settled find master at=59.9m
+meas tran before_code find master at=59.99m
+meas tran after_code find master at=89.99m
+meas tran peak_code max master from=60m to=89.99m
+meas tran after_reference find master at=119.99m
+meas tran peak_reference max master from=90m to=119.99m
+meas tran supply_average avg i(vdd) from=50m to=59.9m
 let startup_error = (settled/$master_at_code8 - 1)*100
 let outside = abs(master - settled) gt 0.01*settled
-let before_step = time lt 10e-3
+let before_step = time lt 60e-3
 let startup_ms = vecmax(time*outside*before_step)*1000
 let code_overshoot = (peak_code - after_code)/(after_code - before_code)*100
 let reference_overshoot = (peak_reference - after_reference)/(after_reference - after_code)*100

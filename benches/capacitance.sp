@@ -7,10 +7,10 @@ vvdd vdd vss {vdd}
 vdrive drive vss dc 0 ac 0
 itest1_p vss outp dc 0 ac 0
 itest1_n outn vss dc 0 ac 0
-itest2_p vss xdut.v2p dc 0 ac 0
-itest2_n xdut.v2n vss dc 0 ac 0
-itest3_p vss xdut.v3p dc 0 ac 0
-itest3_n xdut.v3n vss dc 0 ac 0
+itest2_p vss xdut.xopen.v2p dc 0 ac 0
+itest2_n xdut.xopen.v2n vss dc 0 ac 0
+itest3_p vss xdut.xopen.v3p dc 0 ac 0
+itest3_n xdut.xopen.v3n vss dc 0 ac 0
 
 .control
 let omega = 2 * pi * 100e3
@@ -26,7 +26,7 @@ alter itest1_n acmag = 0
 alter itest2_p acmag = 1
 alter itest2_n acmag = 1
 ac lin 1 100k 100k
-let node2_pf = 2e12 / (omega * abs(v(xdut.v2p) - v(xdut.v2n)))
+let node2_pf = 2e12 / (omega * abs(v(xdut.xopen.v2p) - v(xdut.xopen.v2n)))
 echo "node2_pf = $&node2_pf"
 alter itest2_p acmag = 0
 alter itest2_n acmag = 0
@@ -34,7 +34,7 @@ alter itest2_n acmag = 0
 alter itest3_p acmag = 1
 alter itest3_n acmag = 1
 ac lin 1 100k 100k
-let node3_pf = 2e12 / (omega * abs(v(xdut.v3p) - v(xdut.v3n)))
+let node3_pf = 2e12 / (omega * abs(v(xdut.xopen.v3p) - v(xdut.xopen.v3n)))
 echo "node3_pf = $&node3_pf"
 
 .endc

@@ -2,6 +2,7 @@ icefall-step gm_cell transconductance per leg current
 * The outputs are held at vcm, the inputs are driven about vcm, and the bias
 * pin takes a bank leg's current. gm is d(I(outp) - I(outn))/dVid at Vid = 0.
 
+.include spice/gm_cell.spice
 xdut vdd inp inn outp outn bias gm_cell
 vvdd vdd 0 {vdd}
 .param leg_current=1n

@@ -1,68 +1,78 @@
-icefall-step common-mode loop gain of each integrator
-* The filter is wired here as in icefall_step, except that each integrator's
-* load_gate is fed from its control line through an injection point. Each loop
-* is opened in turn by Middlebrook's double injection, so the loading of the
-* control diode by the load gates is kept.
+icefall-step loop gain of the CMFB loops and the bias servos
+* The filter is the top level of every other bench with its five loop joins brought
+* out, so its wire loads and its drawn integrators are the same. Each loop is opened
+* in turn by Middlebrook's double injection at its join, which keeps the loading of
+* the driven line. The servo loops are opened at codes 0, 8 and 15, because the
+* master's gm follows the code.
 .include spice/integrator.spice
+.include spice/icefall_step.spice
+xdut vdd vss inp inn outp outn vcm iref code0 code1 code2 code3
++ int1_driver int1_line int2_driver int2_line int3_driver int3_line
++ ref_driver ref_line master_driver master_line icefall_step_open
 vvss vss 0 0
-vvcm vcm vss 0.55
 vvdd vdd vss {vdd}
-.include benches/reference.spice
-esource_p inp vcm vss vss 0
-esource_n inn vcm vss vss 0
-cload_p outp vss 1p
-cload_n outn vss 1p
+vdrive drive vss dc 0
+.include benches/surroundings.spice
 
-* FILTER AT THE NOMINAL CODE
-xbias vdd vss iref vss vss vss vdd
-+ int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3
-+ int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb bias
-xint1 vdd vss v2p v2n inp inn outn outp outp outn vcm
-+ int1_stage1 int1_stage2 int1_stage3 int1_cmfb control1 gate1 integrator
-xint2 vdd vss v3p v3n inp inn outn outp v2p v2n vcm
-+ int2_stage1 int2_stage2 int2_stage3 int2_cmfb control2 gate2 integrator
-xint3 vdd vss inp inn outn outp vcm vcm v3p v3n vcm
-+ int3_stage1 int3_stage2 vdd int3_cmfb control3 gate3 integrator
+* OPERATING POINT
+* As in the testbench, the CMFB loops have a dead state that ngspice's own operating
+* point finds at slow_cold without a hint.
+.nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.v2p)=0.55 v(xdut.v2n)=0.55
++ v(xdut.v3p)=0.55 v(xdut.v3n)=0.55
 
 * INJECTION POINTS
-vinject1 gate1 control1 dc 0 ac 0
-vinject2 gate2 control2 dc 0 ac 0
-vinject3 gate3 control3 dc 0 ac 0
-iinject1 vss control1 dc 0 ac 0
-iinject2 vss control2 dc 0 ac 0
-iinject3 vss control3 dc 0 ac 0
+vinject_int1 int1_line int1_driver dc 0 ac 0
+vinject_int2 int2_line int2_driver dc 0 ac 0
+vinject_int3 int3_line int3_driver dc 0 ac 0
+vinject_ref ref_line ref_driver dc 0 ac 0
+vinject_master master_line master_driver dc 0 ac 0
+iinject_int1 vss int1_driver dc 0 ac 0
+iinject_int2 vss int2_driver dc 0 ac 0
+iinject_int3 vss int3_driver dc 0 ac 0
+iinject_ref vss ref_driver dc 0 ac 0
+iinject_master vss master_driver dc 0 ac 0
 
 .control
-* The bias servos have a second, dead operating point at slow_cold, so the
-* operating point comes from a 20 ms transient from zero.
+* Newton's method starts from the testbench's hint. Where it fails, as it does at
+* slow_cold, the operating point comes from a 20 ms transient from zero.
 optran 0 0 0 10u 20m 0
-let loop = 1
-while loop < 4
-  set vsource = vinject{$&loop}
-  set isource = iinject{$&loop}
-  set control = control{$&loop}
-  set gate = gate{$&loop}
+foreach code 8 0 15
+  let b0 = $code - 2 * floor($code / 2)
+  let b1 = floor($code / 2) - 2 * floor($code / 4)
+  let b2 = floor($code / 4) - 2 * floor($code / 8)
+  let b3 = floor($code / 8)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  alterparam bit3 = $&b3
+  reset
 
-  * voltage injection
-  alter $vsource acmag = 1
-  alter $isource acmag = 0
-  ac dec 20 1 100k
-  let voltage_ratio = -v($control) / v($gate)
-  set voltage_plot = $curplot
+  * the CMFB loops at the nominal code only
+  if $code = 8
+    set loops = ( int1 int2 int3 ref master )
+  else
+    set loops = ( ref master )
+  end
 
-  * current injection
-  alter $vsource acmag = 0
-  alter $isource acmag = 1
-  ac dec 20 1 100k
-  let into_gate = -i($vsource)
-  let current_ratio = (1 - into_gate) / into_gate
+  foreach loop $loops
+    * voltage injection
+    alter vinject_{$loop} acmag = 1
+    ac dec 20 0.1 100k
+    let voltage_ratio = -v({$loop}_driver) / v({$loop}_line)
+    set voltage_plot = $curplot
+    alter vinject_{$loop} acmag = 0
 
-  let a = {$voltage_plot}.voltage_ratio
-  let loop_gain = (a * current_ratio - 1) / (a + current_ratio + 2)
-  set file = stability_{$&loop}.dat
-  wrdata $file loop_gain
-  alter $isource acmag = 0
-  let loop = loop + 1
+    * current injection
+    alter iinject_{$loop} acmag = 1
+    ac dec 20 0.1 100k
+    let into_line = -i(vinject_{$loop})
+    let current_ratio = (1 - into_line) / into_line
+    alter iinject_{$loop} acmag = 0
+
+    let a = {$voltage_plot}.voltage_ratio
+    let loop_gain = (a * current_ratio - 1) / (a + current_ratio + 2)
+    wrdata stability_{$loop}_code{$code}.dat loop_gain
+  end
 end
 .endc
 .end

@@ -6,8 +6,8 @@ vvdd vdd vss {vdd}
 vdrive drive vss dc 0 sin(0 {vin_peak} 30)
 
 .control
-* The bias servos have a second, dead operating point at slow_cold, so the
-* operating point comes from a 20 ms transient from zero.
+* Newton's method starts from the testbench's hint. Where it fails, as it does at
+* slow_cold, the operating point comes from a 20 ms transient from zero.
 optran 0 0 0 10u 20m 0
 * Seven periods. The first settle, the last two are measured.
 tran 20u 233.4m 0 50u

@@ -1,72 +1,99 @@
+import math
+import os
 import re
 import sys
 from dataclasses import dataclass
 from fnmatch import fnmatchcase
 from pathlib import Path
 
+from icefall import post
+from icefall.simulate import simulate
+
 
 @dataclass(frozen=True)
 class Rule:
     group: str | None
-    within: str
-    names: tuple
+    cell: str
     reason: str
+    within: str = "*"
+    names: tuple = ()
+    nets: tuple = ()
+    kind: str | None = None
     capacitor: bool = False
 
 
+# BANK
+# Each input device of the bank, and the bottom devices that cascodes or the
+# reference servo hold at its Vds
+BANK_INPUTS = (
+    ("xmaster", ("xint?_stage?", "xint?_cmfb")),
+    ("xreference", ("x*_unit*",)),
+)
+BOTTOM_NAMES = tuple(name for input_name, followers in BANK_INPUTS for name in (input_name, *followers))
+
 # DEVICE RULES
-# The first rule that matches a device decides. A rule matches when an enclosing
-# instance path fits `within` and an instance or subcircuit name below it fits
-# one of `names`, and if `capacitor` is set, only when the device's drain and
-# source are one net. A group of None leaves the device out of the bench.
+# The first rule that matches a device decides. A rule matches at an enclosing
+# instance of subcircuit `cell` whose path fits `within`, if the device is of
+# `kind`, if an instance or subcircuit name below that instance fits one of
+# `names`, and if the drain or the source, as named inside that instance, fits
+# one of `nets`. Inside a subcircuit a port keeps its port name and an inner net
+# of a lower level reads with "_" for ".", as Magic names it in an extracted cell.
+# So the integrator's rules hold for its schematic and for its extracted netlist,
+# whose devices are numbered. Drain and source are both read because extraction
+# may swap them. A group of None leaves the device out of the bench.
 RULES = (
-    Rule(None, "xdut", ("*",),
-         "a MOS capacitor has its drain on its source, so its Vds is zero by construction",
-         capacitor=True),
-    Rule(None, "xdut.xint3.xstage3", ("*",),
-         "INT3's third stage is unbiased and its tails are off by design"),
-    Rule(None, "xdut.xbias", ("*steer*", "*dump*"),
-         "DAC steering switches run in triode or off on purpose"),
-    Rule(None, "xdut.xbias", ("*inverter*",),
-         "code inverters sit at the rails on purpose"),
-    Rule(None, "xdut.xbias", ("xreference", "xmaster", "x*_unit*", "xint?_stage?", "xint?_cmfb"),
-         "cascodes hold the bank's bottom devices at their input device's Vds, which the "
-         "bias block bench reports"),
-    Rule("cmfb_diode", "*.xcmfb", ("xcontrol", "xsense"),
-         "the CMFB loop sets their current, so a low Vds shows as a common-mode offset"),
+    Rule(None, "*", "a MOS capacitor or dummy has its drain on its source, so its Vds is zero "
+         "by construction", capacitor=True),
+    Rule(None, "integrator", "INT3's third stage is unbiased and its tails are off by design",
+         within="xdut.xopen.xint3", nets=("xstage3_tail_*",)),
+    Rule("cmfb_diode", "integrator", "the CMFB loop sets their current, so a low Vds shows as a "
+         "common-mode offset", kind="nmos", nets=("control", "xcmfb_sense")),
+    Rule(None, "bias", "DAC steering switches run in triode or off on purpose",
+         names=("*steer*", "*dump*")),
+    Rule(None, "bias", "code inverters sit at the rails on purpose", names=("*inverter*",)),
+    Rule("bottom", "bias", "the bank's bottom devices work at their input device's Vds, and "
+         "bottom_vds_mismatch_mv reports how closely", names=BOTTOM_NAMES),
 )
 DEFAULT_GROUP = "margin"
+GROUPS = ("margin", "cmfb_diode", "bottom")
 
 # PROJECT AND BENCH
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = (
-    "spice/gm_cell.spice",
-    "spice/cmfb.spice",
-    "spice/bias.spice",
-    "spice/integrator.spice",
-    "spice/icefall_step.spice",
-)
+TOP_LEVEL = "spice/icefall_step.spice"
 TESTBENCH = "benches/testbench.spice"
 TOP_INSTANCE = "xdut"
 KIT_DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KIT_DEVICE_PORTS = 4
 PASSIVE_DEVICES = {"cap_cmim": 2}
+TITLE = "icefall-step headroom of every device"
 TRANSIENT_STEP = "100u"
 TRANSIENT_STOP = "20m"
 TRANSIENT_STOP_S = 20e-3
-GROUPS = ("margin", "cmfb_diode")
 RESULTS = "headroom.txt"
 INLINE_COMMENT = re.compile(r"\s[$;].*$")
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
+SUBCIRCUIT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I | re.M)
 GLOBAL_NETS = {"0", "gnd"}
 END_RECORD = "end"
+OFFSET_RECORD = "cm_offset"
 OUTPUTS = (
     ("int1", "outp", "outn"),
-    ("int2", "xdut.v2p", "xdut.v2n"),
-    ("int3", "xdut.v3p", "xdut.v3n"),
+    ("int2", "xdut.xopen.v2p", "xdut.xopen.v2n"),
+    ("int3", "xdut.xopen.v3p", "xdut.xopen.v3n"),
 )
+
+# SATURATION BAR
+BOLTZMANN = 1.380649e-23
+ELEMENTARY_CHARGE = 1.602176634e-19
+ZERO_CELSIUS_K = 273.15
+ALLOWANCE_V = 0.05
 
 
 class NetlistError(Exception):
+    pass
+
+
+class ResultsError(Exception):
     pass
 
 
@@ -93,6 +120,7 @@ class Device:
     kind: str
     drain: str
     source: str
+    local: tuple  # names of drain and source inside each enclosing instance, top first
 
     @property
     def name(self):
@@ -163,27 +191,26 @@ def parse_subcircuits(text, source):
     return subcircuits
 
 
-def read_library(root=ROOT, sources=SOURCES):
+def read_library(paths):
     library = {}
-    for source in sources:
-        path = Path(root) / source
+    for path in map(Path, paths):
         if not path.is_file():
             raise NetlistError(f"{path}: file missing")
-        for name, subcircuit in parse_subcircuits(path.read_text(), source).items():
+        for name, subcircuit in parse_subcircuits(path.read_text(), str(path)).items():
             if name in library:
                 raise NetlistError(f"{subcircuit.where}: {name} already defined at {library[name].where}")
             library[name] = subcircuit
     return library
 
 
-def top_instance(root=ROOT, testbench=TESTBENCH, name=TOP_INSTANCE):
+def top_instance(testbench, name=TOP_INSTANCE):
     """The filter's instance line in the testbench."""
-    path = Path(root) / testbench
+    path = Path(testbench)
     if not path.is_file():
         raise NetlistError(f"{path}: file missing")
     found = [
         parse_instance(where, line.lower().split())
-        for where, line in logical_lines(path.read_text(), testbench)
+        for where, line in logical_lines(path.read_text(), str(path))
         if line.lower().split()[0] == name
     ]
     if len(found) != 1:
@@ -201,7 +228,16 @@ def expand(library, top):
             return node
         return nets.get(node, ".".join(scope + (node,)))
 
-    def visit(instance, scope, cells, nets):
+    def local_names(node, enclosing):
+        path, ports = enclosing
+        if node in ports:
+            return ports[node]
+        prefix = ".".join(path) + "."
+        if node.startswith(prefix):
+            return frozenset({node.removeprefix(prefix).replace(".", "_")})
+        return frozenset({node})
+
+    def visit(instance, scope, cells, nets, enclosing):
         path = scope + (instance.name,)
         cells = cells + (instance.cell,)
         nodes = tuple(net(node, scope, nets) for node in instance.nodes)
@@ -210,7 +246,9 @@ def expand(library, top):
                 raise NetlistError(
                     f"{instance.where}: {instance.name} has {len(nodes)} nodes, "
                     f"{instance.cell} takes {KIT_DEVICE_PORTS}")
-            devices.append(Device(path, cells, KIT_DEVICES[instance.cell], nodes[0], nodes[2]))
+            drain, source = nodes[0], nodes[2]
+            local = tuple((local_names(drain, outer), local_names(source, outer)) for outer in enclosing)
+            devices.append(Device(path, cells, KIT_DEVICES[instance.cell], drain, source, local))
             return
         if instance.cell in PASSIVE_DEVICES:
             if len(instance.nodes) != PASSIVE_DEVICES[instance.cell]:
@@ -228,10 +266,14 @@ def expand(library, top):
         if instance.cell in cells[:-1]:
             raise NetlistError(f"{instance.where}: {instance.cell} instantiates itself")
         ports = dict(zip(subcircuit.ports, nodes))
+        # One net may enter through several ports
+        names = {}
+        for port, node in ports.items():
+            names[node] = names.get(node, frozenset()) | {port}
         for child in subcircuit.instances:
-            visit(child, path, cells, ports)
+            visit(child, path, cells, ports, enclosing + ((path, names),))
 
-    visit(top, (), (), {})
+    visit(top, (), (), {}, ())
     return devices
 
 
@@ -241,12 +283,20 @@ def rule_for(device):
     for rule in RULES:
         if rule.capacitor and device.drain != device.source:
             continue
+        if rule.kind is not None and device.kind != rule.kind:
+            continue
         for depth in range(1, len(device.path)):
+            if not fnmatchcase(device.cells[depth - 1], rule.cell):
+                continue
             if not fnmatchcase(".".join(device.path[:depth]), rule.within):
                 continue
             below = device.path[depth:] + device.cells[depth:]
-            if any(fnmatchcase(name, pattern) for name in below for pattern in rule.names):
-                return rule
+            if rule.names and not any(fnmatchcase(name, pattern) for name in below for pattern in rule.names):
+                continue
+            drain, source = device.local[depth - 1]
+            if rule.nets and not any(fnmatchcase(net, pattern) for net in drain | source for pattern in rule.nets):
+                continue
+            return rule
     return None
 
 
@@ -257,31 +307,45 @@ def group_of(device):
 
 # DECK
 
-def deck(devices):
+def bench_lines(testbench, cells, root=ROOT):
+    """The testbench's lines, without the includes of cells that the run's netlist brings."""
+    lines = []
+    for line in Path(testbench).read_text().splitlines():
+        include = INCLUDE.match(line)
+        if include:
+            path = Path(root) / include.group(1)
+            if not path.is_file():
+                raise NetlistError(f"{testbench}: included {path} is missing")
+            defined = {name.lower() for name in SUBCIRCUIT.findall(path.read_text())}
+            if defined and defined <= set(cells):
+                lines.append(f"* {include.group(1)} comes from the run's netlist")
+                continue
+        lines.append(line)
+    return lines
+
+
+def deck_body(devices, testbench):
     lines = [
-        "icefall-step headroom of every device",
         "* Each device's Vds at the end of a transient of the filter at rest goes to",
-        f"* {RESULTS}, one line a device, for the post script. The vector is dropped",
-        "* after each line, so a device that ngspice cannot find leaves its value empty.",
-        ".include benches/testbench.spice",
+        f"* {RESULTS}, one line a device. The vector is dropped after each line, so a",
+        "* device that ngspice cannot find leaves its value empty.",
+        *testbench,
         "",
         "vvdd vdd vss {vdd}",
         "vdrive drive vss dc 0",
         "",
         ".control",
-        "* The bias servos have a second, dead operating point at slow_cold, so the",
-        "* operating point comes from a 20 ms transient from zero.",
-        "optran 0 0 0 10u 20m 0",
         f"tran {TRANSIENT_STEP} {TRANSIENT_STOP}",
         "let last = length(time) - 1",
+        f"echo -n > {RESULTS}",
         "",
         "* COMMON MODE OFFSETS",
     ]
     for name, positive, negative in OUTPUTS:
-        figure = f"cm_offset_{name}_mv"
-        lines.append(f"let {figure} = 1e3 * ((v({positive})[last] + v({negative})[last]) / 2 - v(vcm)[last])")
-        lines.append(f'echo "{figure} = $&{figure}"')
-    lines += ["", "* DEVICES", f"echo -n > {RESULTS}"]
+        lines.append(f"let offset = (v({positive})[last] + v({negative})[last]) / 2 - v(vcm)[last]")
+        lines.append(f'echo "{OFFSET_RECORD} {name} $&offset" >> {RESULTS}')
+        lines.append("unlet offset")
+    lines += ["", "* DEVICES"]
     for device in devices:
         group = group_of(device)
         if group is None:
@@ -292,7 +356,7 @@ def deck(devices):
     lines += [
         "",
         "* END OF RECORD",
-        "* The post script takes a missing end line or an early stop as a failed run.",
+        "* A missing end line or an early stop marks a failed run.",
         "let stop = time[last]",
         f'echo "{END_RECORD} $&stop" >> {RESULTS}',
         ".endc",
@@ -301,22 +365,169 @@ def deck(devices):
     return "\n".join(lines) + "\n"
 
 
-def devices_of_filter(root=ROOT):
-    return expand(read_library(root), top_instance(root))
+# RESULTS
+
+@dataclass
+class Results:
+    vds: dict      # group to device to Vds
+    offsets: dict  # integrator to common-mode offset
+    stop: float
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) > 1:
-        print("usage: python3 -m icefall.headroom [PROJECT_ROOT]", file=sys.stderr)
-        return 2
-    root = Path(argv[0]) if argv else ROOT
+def read_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: file missing")
+    vds = {group: {} for group in GROUPS}
+    offsets = {}
+    stop = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if stop is not None:
+            raise ResultsError(f"{path}:{number}: text after the end record")
+        if len(fields) == 2 and fields[0] == END_RECORD:
+            stop = _number(path, number, fields[1])
+            continue
+        if len(fields) != 3:
+            raise ResultsError(f"{path}:{number}: {len(fields)} fields, expected group, device and vds")
+        group, name, value = fields
+        if group == OFFSET_RECORD:
+            if name in offsets:
+                raise ResultsError(f"{path}:{number}: offset of {name} recorded twice")
+            offsets[name] = _number(path, number, value)
+            continue
+        if group not in vds:
+            raise ResultsError(f"{path}:{number}: unknown group {group}")
+        if any(name in devices for devices in vds.values()):
+            raise ResultsError(f"{path}:{number}: {name} recorded twice")
+        vds[group][name] = _number(path, number, value)
+
+    # The end record is written last, so a run cut short leaves none.
+    if stop is None:
+        raise ResultsError(f"{path}: file empty or without its end record")
+    if not math.isclose(stop, TRANSIENT_STOP_S, rel_tol=1e-6):
+        raise ResultsError(f"{path}: transient stopped at {stop} s, not {TRANSIENT_STOP_S} s")
+    for group, devices in vds.items():
+        if not devices:
+            raise ResultsError(f"{path}: no device in group {group}")
+    missing = [name for name, _, _ in OUTPUTS if name not in offsets]
+    if missing or len(offsets) != len(OUTPUTS):
+        raise ResultsError(f"{path}: offsets of {sorted(offsets)}, expected {[name for name, _, _ in OUTPUTS]}")
+    return Results(vds, offsets, stop)
+
+
+def _number(path, line, text):
     try:
-        text = deck(devices_of_filter(root))
-    except NetlistError as error:
+        value = float(text)
+    except ValueError:
+        raise ResultsError(f"{path}:{line}: not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ResultsError(f"{path}:{line}: not finite: {text!r}")
+    return value
+
+
+# FIGURES
+
+def saturation_bar_v(celsius):
+    kelvin = celsius + ZERO_CELSIUS_K
+    if not math.isfinite(kelvin) or kelvin <= 0:
+        raise ResultsError(f"temperature out of range: {celsius} C")
+    return 4 * BOLTZMANN * kelvin / ELEMENTARY_CHARGE + ALLOWANCE_V
+
+
+def input_device(name):
+    """The bank's input device whose Vds a bottom device copies, None for an input device."""
+    scope, _, last = name.rpartition(".")
+    for input_name, followers in BANK_INPUTS:
+        if last == input_name:
+            return None
+        if any(fnmatchcase(last, pattern) for pattern in followers):
+            return f"{scope}.{input_name}" if scope else input_name
+    raise ResultsError(f"{name} is a bottom device without an input device")
+
+
+def bottom_vds_mismatch_v(bottom):
+    worst = None
+    for name, vds in bottom.items():
+        reference = input_device(name)
+        if reference is None:
+            continue
+        if reference not in bottom:
+            raise ResultsError(f"no Vds of {reference}, the input device of {name}")
+        mismatch = abs(vds - bottom[reference])
+        if worst is None or mismatch > worst:
+            worst = mismatch
+    if worst is None:
+        raise ResultsError("no bottom device besides the input devices")
+    return worst
+
+
+def figures(results, celsius):
+    """The figures, and the device of the smallest margin."""
+    bar = saturation_bar_v(celsius)
+    margin = results.vds["margin"]
+    worst = min(margin, key=margin.get)
+    values = {
+        "margin_mv": 1e3 * (margin[worst] - bar),
+        "cmfb_diode_margin_mv": 1e3 * (min(results.vds["cmfb_diode"].values()) - bar),
+        "bottom_vds_mismatch_mv": 1e3 * bottom_vds_mismatch_v(results.vds["bottom"]),
+    }
+    for name, _, _ in OUTPUTS:
+        values[f"cm_offset_{name}_mv"] = 1e3 * results.offsets[name]
+    return values, worst
+
+
+# COMMAND
+
+def setting(name):
+    text = os.environ.get(name)
+    if not text:
+        raise ResultsError(f"{name} is not set")
+    return text
+
+
+def temperature():
+    text = setting("SIGNOFF_TEMP")
+    try:
+        return float(text)
+    except ValueError:
+        raise ResultsError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+
+
+def run():
+    folder = Path(setting("SIGNOFF_DIR"))
+    header = Path(setting("SIGNOFF_HEADER")).read_text()
+    netlist = Path(setting("SIGNOFF_NETLIST"))
+    celsius = temperature()
+
+    # DEVICES OF THIS RUN
+    cells = read_library((netlist,))
+    library = read_library((netlist, ROOT / TOP_LEVEL))
+    devices = expand(library, top_instance(ROOT / TESTBENCH))
+    grouped = {device.name: device for device in devices if group_of(device) is not None}
+
+    # TRANSIENT AT REST
+    simulate(folder, TITLE, header, deck_body(devices, bench_lines(ROOT / TESTBENCH, cells)))
+    results = read_results(folder / RESULTS)
+    recorded = {name for devices in results.vds.values() for name in devices}
+    if recorded != set(grouped):
+        unread = sorted(set(grouped) - recorded) + sorted(recorded - set(grouped))
+        raise ResultsError(f"{folder / RESULTS}: records differ from the deck's devices: {', '.join(unread[:5])}")
+    values, worst = figures(results, celsius)
+    device = grouped[worst]
+    return values, f"{worst} from {device.drain} to {device.source}"
+
+
+def main():
+    try:
+        values, worst = run()
+    except (NetlistError, ResultsError, post.PostError, OSError) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(text)
+    print(f"worst_device: {worst}")
+    post.print_figures(values)
     return 0
 
 

@@ -1,23 +1,20 @@
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from icefall import headroom as headroom_bench
 from icefall import measure
 
 THD_FUNDAMENTAL_HZ = 30.0
 THD_PERIODS = 3
 TUNE_CODES = 16
-CMFB_LOOPS = 3
+CMFB_LOOPS = ("int1", "int2", "int3")
+SERVO_LOOPS = ("ref", "master")
+SERVO_CODES = (0, 8, 15)
+NOMINAL_CODE = 8
 RAMP_END_S = 100e-6
 SETTLE_TOLERANCE_V = 5e-3
-BOLTZMANN = 1.380649e-23
-ELEMENTARY_CHARGE = 1.602176634e-19
-ZERO_CELSIUS_K = 273.15
-HEADROOM_ALLOWANCE_V = 0.05
 
 
 class PostError(Exception):
@@ -115,13 +112,20 @@ def tune(folder):
 
 
 def stability(folder):
-    figures = {}
-    for loop in range(1, CMFB_LOOPS + 1):
-        path = folder / f"stability_{loop}.dat"
+    def margin(loop, code):
+        path = folder / f"stability_{loop}_code{code}.dat"
         freq, (gain,) = read_wrdata(path, complex_values=True)
-        figures[f"phase_margin_int{loop}_deg"] = _measured(path, measure.phase_margin_deg, freq, gain)
-    worst = measure.worst_phase_margin(list(figures.values()))
-    return {"phase_margin_deg": worst, **figures}
+        return _measured(path, measure.phase_margin_deg, freq, gain)
+
+    cmfb = {f"phase_margin_{loop}_deg": margin(loop, NOMINAL_CODE) for loop in CMFB_LOOPS}
+    servo = {f"phase_margin_{loop}_code{code}_deg": margin(loop, code)
+             for loop in SERVO_LOOPS for code in SERVO_CODES}
+    return {
+        "phase_margin_deg": measure.worst_phase_margin(list(cmfb.values())),
+        "servo_phase_margin_deg": measure.worst_phase_margin(list(servo.values())),
+        **cmfb,
+        **servo,
+    }
 
 
 def startup(folder):
@@ -134,69 +138,6 @@ def startup(folder):
     return {"settle_ms": 1e3 * max(settle)}
 
 
-def headroom(folder):
-    path = folder / headroom_bench.RESULTS
-    temperature = os.environ.get("SIGNOFF_TEMP")
-    if temperature is None:
-        raise PostError("SIGNOFF_TEMP is not set")
-    try:
-        kelvin = float(temperature) + ZERO_CELSIUS_K
-    except ValueError:
-        raise PostError(f"SIGNOFF_TEMP is not a number: {temperature!r}") from None
-    if not math.isfinite(kelvin) or kelvin <= 0:
-        raise PostError(f"SIGNOFF_TEMP is out of range: {temperature!r}")
-    bar = 4 * BOLTZMANN * kelvin / ELEMENTARY_CHARGE + HEADROOM_ALLOWANCE_V
-
-    # DEVICE RECORDS
-    if not path.is_file():
-        raise PostError(f"{path}: file missing")
-    margins = {group: {} for group in headroom_bench.GROUPS}
-    stop = None
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        if stop is not None:
-            raise PostError(f"{path}:{number}: text after the end record")
-        if len(fields) == 2 and fields[0] == headroom_bench.END_RECORD:
-            stop = _number(path, number, fields[1])
-            continue
-        if len(fields) != 3:
-            raise PostError(f"{path}:{number}: {len(fields)} fields, expected group, device and vds")
-        group, device, vds = fields
-        if group not in margins:
-            raise PostError(f"{path}:{number}: unknown group {group}")
-        if any(device in devices for devices in margins.values()):
-            raise PostError(f"{path}:{number}: {device} recorded twice")
-        margins[group][device] = 1e3 * (_number(path, number, vds) - bar)
-
-    # The end record is written last, so a run cut short leaves none.
-    if stop is None:
-        raise PostError(f"{path}: file empty or without its end record")
-    if not math.isclose(stop, headroom_bench.TRANSIENT_STOP_S, rel_tol=1e-6):
-        raise PostError(f"{path}: transient stopped at {stop} s, not {headroom_bench.TRANSIENT_STOP_S} s")
-    for group, devices in margins.items():
-        if not devices:
-            raise PostError(f"{path}: no device in group {group}")
-
-    worst = min(margins["margin"], key=margins["margin"].get)
-    print(f"worst_device: {worst}")
-    return {
-        "margin_mv": margins["margin"][worst],
-        "cmfb_diode_margin_mv": min(margins["cmfb_diode"].values()),
-    }
-
-
-def _number(path, line, text):
-    try:
-        value = float(text)
-    except ValueError:
-        raise PostError(f"{path}:{line}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise PostError(f"{path}:{line}: not finite: {text!r}")
-    return value
-
-
 ENTRIES = {
     "response": response,
     "psrr": psrr,
@@ -204,7 +145,6 @@ ENTRIES = {
     "tune": tune,
     "stability": stability,
     "startup": startup,
-    "headroom": headroom,
 }
 
 

@@ -1,18 +1,17 @@
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from icefall import measure, post
+from icefall.simulate import simulate
 
 TARGET_HZ = 100.0
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", re.I | re.M)
 
 
 def deck_body(name):
@@ -25,16 +24,16 @@ def header_at(header, temp, vdd):
     return re.sub(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
 
 
-def simulate(folder, title, header, body):
-    folder.mkdir(parents=True, exist_ok=True)
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    deck = f"{title}\n{header}\n.include {netlist}\n{body}"
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / "run.log").write_text(log)
-    if result.returncode != 0 or ERROR.search(log):
-        raise post.PostError(f"{folder / 'run.log'}: ngspice failed")
+def corner_conditions(header):
+    """Temperature and supply that the header sets for the corner."""
+    temperature = re.search(r"^\.temp\s+(\S+)\s*$", header, flags=re.M)
+    supply = re.search(r"^\.param vdd=(\S+)\s*$", header, flags=re.M)
+    if temperature is None or supply is None:
+        raise post.PostError("the header sets no .temp or no .param vdd")
+    try:
+        return float(temperature.group(1)), float(supply.group(1))
+    except ValueError:
+        raise post.PostError("the header's .temp or vdd is not a number") from None
 
 
 def with_code(body, code):
@@ -61,8 +60,20 @@ def main():
     simulate(corner, "icefall-step trimmed response", header, with_code(deck_body("response.sp"), code))
     figures = post.response(corner)
 
+    # DRIFT SPLIT
+    # The corner's temperature alone, then the corner's supply alone
+    temperature, supply = corner_conditions(header)
+    split = {}
+    for name, (temp, vdd) in (("temperature", (temperature, TRIM_VDD)), ("supply", (TRIM_TEMP, supply))):
+        run = folder / name
+        simulate(run, f"icefall-step trimmed response, {name} alone", header_at(header, temp, vdd),
+                 with_code(deck_body("response.sp"), code))
+        split[name] = post.response(run)["fc_hz"]
+
     print(f"code = {code}")
     print(f"fc_trim_search_hz = {cutoffs[code]:.6g}")
+    print(f"fc_temperature_hz = {split['temperature']:.6g}")
+    print(f"fc_supply_hz = {split['supply']:.6g}")
     print(f"fc_hz = {figures['fc_hz']:.6g}")
 
 

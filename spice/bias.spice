@@ -1,7 +1,9 @@
 .subckt bias vdd vss iref code0 code1 code2 code3 int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3
-+ int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb
++ int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb ref_follower_out ref_gate master_follower_out master_gate
 
 * REFERENCE
+* The followers' sources and the gate lines they drive are ports, joined by the level
+* above, so that the stability testbench can open each servo loop.
 * Each NMOS mirror has its sources on a lifted rail, because at fast_hot a bank unit
 * needs a gate about 50 mV below its source. A follower servo sets the gate line, and
 * cascodes hold every bottom device at the drain voltage of its input device.
@@ -14,7 +16,7 @@ Xreference_lift ref_rail ref_rail vss vss sg13_lv_nmos w=0.3u l=200u ng=2  $ Ire
 * grows steeply with Vgs, so a longer or harder-driven follower takes a visible part of
 * Iref. This size takes 1.0% of Iref at slow_cold, 1.9% at typical and 3.5% at
 * fast_hot, and still leaves the master's cascode in triode at fast_hot.
-Xreference_follower ref_follower_drain iref ref_gate vss sg13_lv_nmos w=0.15u l=200u
+Xreference_follower ref_follower_drain iref ref_follower_out vss sg13_lv_nmos w=0.15u l=200u
 Xreference_follower_load ref_follower_drain ref_follower_drain vdd vdd sg13_lv_pmos w=0.3u l=20u
 Xreference_sink ref_gate ref_rail vss vss sg13_lv_nmos w=0.15u l=200u  $ about 2.2 nA
 Xreference_compensation iref ref_gate cap_cmim w=25.8u l=25.8u  $ 1 pF, MOS caps leak here
@@ -106,10 +108,10 @@ Xmaster master_tap master_gate master_rail vss sg13_lv_nmos w=24.6u l=40u ng=82 
 Xmaster_lift master_rail master_rail vss vss sg13_lv_nmos w=0.6u l=200u ng=4  $ master and legs
 
 * MASTER SERVO
-Xmaster_follower master_follower_drain master_drain master_gate vss sg13_lv_nmos w=0.15u l=200u
+Xmaster_follower master_follower_drain master_drain master_follower_out vss sg13_lv_nmos w=0.15u l=200u
 Xmaster_follower_load master_follower_drain master_follower_drain vdd vdd sg13_lv_pmos w=0.3u l=20u
 Xmaster_sink master_gate ref_rail vss vss sg13_lv_nmos w=0.15u l=200u  $ independent of the legs
-Xmaster_compensation master_drain master_gate cap_cmim w=25.8u l=25.8u  $ 1 pF
+Xmaster_compensation master_drain master_gate cap_cmim w=129u l=129u  $ 25 pF, Miller across the master
 
 * MASTER CASCODE BIAS
 Xmaster_cascode_feed master_cascode_gate master_follower_drain vdd vdd sg13_lv_pmos w=0.15u l=100u

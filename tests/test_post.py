@@ -72,27 +72,75 @@ def test_tune():
     assert values["step_max_pct"] == pytest.approx(100 * (cutoffs[5] - cutoffs[4]) / 108, abs=0.3)
 
 
-def test_stability():
-    # 1000 / ((1 + jf) (1 + jf/p)) with p of 3000, 800 and 1500 Hz
-    def margin(pole):
-        crossing = brentq(lambda f: 1000 / abs((1 + 1j * f) * (1 + 1j * f / pole)) - 1, 1.0, 1e5)
-        return 180 - math.degrees(math.atan(crossing) + math.atan(crossing / pole))
+def write_loop_gain(path, pole):
+    """1000 / ((1 + jf) (1 + jf/pole)) from 0.1 Hz to 100 kHz, as ngspice's wrdata writes it."""
+    freq = np.logspace(-1, 5, 121)
+    gain = 1000 / ((1 + 1j * freq) * (1 + 1j * freq / pole))
+    path.write_text("".join(f" {f:.8e}  {g.real:.8e} {g.imag:.8e} \n" for f, g in zip(freq, gain)))
 
-    values = figures("stability", CASES / "stability")
-    expected = {loop: margin(pole) for loop, pole in ((1, 3000.0), (2, 800.0), (3, 1500.0))}
+
+def margin_of(pole):
+    crossing = brentq(lambda f: 1000 / abs((1 + 1j * f) * (1 + 1j * f / pole)) - 1, 1.0, 1e5)
+    return 180 - math.degrees(math.atan(crossing) + math.atan(crossing / pole))
+
+
+SERVO_POLES = {("ref", 0): 900.0, ("ref", 8): 2000.0, ("ref", 15): 2500.0,
+               ("master", 0): 600.0, ("master", 8): 1200.0, ("master", 15): 4000.0}
+
+
+def stability_case(folder, servo_poles=SERVO_POLES):
+    for source in (CASES / "stability").glob("*.dat"):
+        shutil.copy(source, folder / source.name)
+    for (loop, code), pole in servo_poles.items():
+        write_loop_gain(folder / f"stability_{loop}_code{code}.dat", pole)
+
+
+def test_stability(tmp_path):
+    # CMFB loops: 1000 / ((1 + jf) (1 + jf/p)) with p of 3000, 800 and 1500 Hz
+    stability_case(tmp_path)
+    values = figures("stability", tmp_path)
+    expected = {loop: margin_of(pole) for loop, pole in (("int1", 3000.0), ("int2", 800.0), ("int3", 1500.0))}
     for loop, value in expected.items():
-        assert values[f"phase_margin_int{loop}_deg"] == pytest.approx(value, abs=0.2)
-    assert values["phase_margin_deg"] == pytest.approx(expected[2], abs=0.2)
+        assert values[f"phase_margin_{loop}_deg"] == pytest.approx(value, abs=0.2)
+    assert values["phase_margin_deg"] == pytest.approx(expected["int2"], abs=0.2)
+    for (loop, code), pole in SERVO_POLES.items():
+        assert values[f"phase_margin_{loop}_code{code}_deg"] == pytest.approx(margin_of(pole), abs=0.2)
+    assert values["servo_phase_margin_deg"] == pytest.approx(margin_of(600.0), abs=0.2)
 
 
 def test_stability_worst_in_any_loop(tmp_path):
     for source, target in ((2, 3), (3, 1), (1, 2)):
-        shutil.copy(CASES / "stability" / f"stability_{source}.dat", tmp_path / f"stability_{target}.dat")
+        shutil.copy(CASES / "stability" / f"stability_int{source}_code8.dat",
+                    tmp_path / f"stability_int{target}_code8.dat")
+    for (loop, code), pole in SERVO_POLES.items():
+        write_loop_gain(tmp_path / f"stability_{loop}_code{code}.dat", pole)
     moved = figures("stability", tmp_path)
-    original = figures("stability", CASES / "stability")
+    reference = tmp_path / "reference"
+    reference.mkdir()
+    stability_case(reference)
+    original = figures("stability", reference)
     assert moved["phase_margin_int3_deg"] == original["phase_margin_int2_deg"]
     assert moved["phase_margin_int1_deg"] == original["phase_margin_int3_deg"]
     assert moved["phase_margin_deg"] == original["phase_margin_deg"] == moved["phase_margin_int3_deg"]
+
+
+def test_stability_worst_servo_at_either_end(tmp_path):
+    # The worst servo margin found whether it is the first or the last loop read
+    for worst in (("ref", 0), ("master", 15)):
+        folder = tmp_path / f"{worst[0]}{worst[1]}"
+        folder.mkdir()
+        poles = {key: 3000.0 for key in SERVO_POLES}
+        poles[worst] = 500.0
+        stability_case(folder, poles)
+        assert figures("stability", folder)["servo_phase_margin_deg"] == pytest.approx(margin_of(500.0), abs=0.2)
+
+
+def test_stability_missing_servo_loop_fails(tmp_path):
+    stability_case(tmp_path)
+    (tmp_path / "stability_master_code0.dat").unlink()
+    run = post("stability", tmp_path)
+    assert run.returncode != 0
+    assert "stability_master_code0.dat" in run.stderr
 
 
 def test_startup():

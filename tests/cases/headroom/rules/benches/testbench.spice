@@ -1,1 +1,1 @@
-xdut vdd vss in out code filter
+xdut vdd vss in out vcm code filter

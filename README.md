@@ -83,7 +83,7 @@ packages of requirements.txt into build/venv first.
 | Command | What it does |
 |---|---|
 | `make response` | Simulates the whole filter at the typical corner and code 8, prints its cutoff, slope and 10 Hz gain, and writes build/response.png |
-| `make test` | Runs the tests of the design script, the bank's finger counts in the netlist, the measurements and the generated headroom deck |
+| `make test` | Runs the tests of the design script, the bank's finger counts in the netlist, the measurements and the headroom bench's netlist reader and device rules |
 
 `make design` prints the design script's gains, time constants, stage
 transconductances and bank finger counts. `make signoff` runs the whole sign-off.
@@ -100,7 +100,7 @@ with its reason.
 |---|---|
 | spice | The blocks: gm_cell, cmfb, integrator, bias and the top level icefall_step |
 | benches | ngspice testbenches, one for each group of rows, and block benches |
-| icefall | Design script, measurements, post scripts, the trim search and the headroom deck generator |
+| icefall | Design script, measurements, post scripts, the trim search and the headroom bench |
 | signoff | The sign-off configuration, the locked limits and the pending list |
 | tests | Tests, their input cases and the planted faults |
 | doc | Design review, design log and the response plot |
