@@ -144,7 +144,78 @@ At fast_hot an off steering switch leaked 1.1 to 1.3 pA, 6.4% of a 76 pA unit.
 
 - Cause. Gate to drain tunnelling in the thin oxide at about -1.1 V, with the
   gate at vss and the drain on the dump at vdd.
-- Fix. A smaller gate to drain voltage on the off switch.
+- Still open. The leak is not mended. The bias block bench at fast_hot still gives
+  6.46% of a unit leaking through the four off switches at code 0
+  (`signoff sim signoff/icefall_step.toml bias_block --corner fast_hot`, bias of
+  the committed design). PMOS switches were tried in a scratch copy of the servo
+  draft below. Their off state sits at Vsg = 0, and at fast_hot the DAC then fell
+  4.3% from 27 to 70 C, so they were dropped.
+
+Master follower loop had 22 degrees of phase margin
+---------------------------------------------------
+
+The stability bench now opens the two follower servo loops of the bias block, at
+codes 0, 8 and 15. With the first cut's 1 pF Miller capacitor from the master's
+drain to its gate line, the master loop had 22.4 deg at typical, 21.5 deg at
+slow_cold and 30.9 deg at fast_hot.
+
+- Cause. The follower drives a gate line of 490 fingers, about 10 pF, so its pole
+  sits close to the loop's unity gain.
+- Fix. A 25 pF Miller capacitor. The loop then has 46.6 deg at typical, 46.8 deg at
+  slow_cold and 54.6 deg at fast_hot, worst over the three codes. The reference
+  loop has 63 to 65 deg. Figures from the whole sign-off run of this design.
+
+Headroom deck could not see the drawn integrator
+------------------------------------------------
+
+Once the integrator ran extracted, its devices were numbered by Magic (X0, X1 and
+so on) and the committed headroom deck probed devices by schematic names that
+no longer existed.
+
+- Fix. The headroom bench is a command that reads the netlist of its own run,
+  sorts the integrator's devices by their nets rather than their names, writes
+  its deck into the run folder and reads the results. The committed generated deck
+  is gone.
+
+The doublet fault needs the layout too
+--------------------------------------
+
+The planted fault with equal doublet pairs changed only spice/gm_cell.spice. With
+the integrator extracted, the schematic no longer matched the drawn cell.
+
+- Fix. The patch also leaves the extra units of each wide device with all their
+  terminals on their tail in the layout script, and the fault rebuilds the GDS.
+  The whole run catches it on the thd row.
+
+Servo amplifiers in the bias bank, not landed
+---------------------------------------------
+
+We drafted a bias block with PMOS-input servo amplifiers in place of the NMOS
+followers. Each amplifier drove its gate line directly, the master was cascoded
+like its legs, and the master's drain was held at a copy of the INT1 stage
+diode's voltage. The amplifiers' tails were taken from twelve reference units,
+and a PMOS on the iref pin with its gate on vcm started the bank. A reviewer
+worked nine cases through an earlier form of it (V1 to V9 in the design review).
+
+- What it gave, in the bias block alone with plain operating points. The legs
+  followed Iref within -0.3 to +0.9% from 27 to 70 C at the fast process (the
+  committed bank gives +2.6%), and within 0.2% at the slow process. The servo
+  loops had 47 to 67 deg of phase margin over 0 to 70 C with 10 pF and 40 pF
+  Miller capacitors. The trim bench gave 105.2 Hz at fast_hot, with the split
+  101.8 Hz at the trim point, 103.9 Hz with the temperature alone and 102.7 Hz
+  with the supply alone.
+- Why it did not land. In a whole run on the draft, the psrr row fell to 32.1 dB
+  at slow_cold sample 3. Supply ripple reached the master's drain through the
+  diode copy, which hangs from vdd, and the 40 pF Miller capacitor carried it onto
+  the gate line. Some operating points at slow_cold, in the tune bench at codes
+  11, 13 and 14 and in several psrr samples, found the bank's dead state or needed
+  a transient that did not settle the slower servos, so code_step read 117%.
+  The startup bench stopped with a too small timestep at slow_cold. With Iref cut
+  at fast_hot the bank still drew 40%.
+- What it taught. The reviewer's and our own runs point at a reference level for
+  the master's drain that neither follows vdd nor sits at vcm, an operating point
+  that cannot find the dead state, and more sink current on the gate line at
+  fast_hot. The draft is kept outside the project.
 
 Recorded attempts at missed rows
 ================================
@@ -159,21 +230,55 @@ corner's process. Figures are from the trim bench.
    master's drain sat 0.65 V below the legs' drains, and the trimmed cutoff was
    117 Hz at fast_hot (91 Hz at slow_cold).
 2. Cascodes on every bank device, followers of 0.15 x 200 um at about 1.5 nA.
-   108.6 Hz at fast_hot and 98.0 Hz at slow_cold (whole sign-off run before
-   this entry).
+   108.6 Hz at fast_hot and 98.0 Hz at slow_cold.
 3. The same with the followers at about 2.2 nA, which lifts the master's drain
    further at 70 C but costs gate current at every corner. 106.3 Hz at fast_hot
-   with code 4, 97.8 Hz at slow_cold, and the untrimmed cutoff at typical moved
-   from 109.2 to 107.5 Hz. This is the present design, and the whole sign-off
-   run gives the same figures.
+   with code 4 and 97.8 Hz at slow_cold.
+4. The servo amplifier draft above. 105.2 Hz at fast_hot in the trim bench of that
+   draft, not landed.
 
-From 27 C to 70 C at the fast process and code 4 the leg currents still rise by
-about 2.6% and the DAC's by 0.8%. These come from an operating point of the bias
-block with the bench's loads, run outside the committed benches. The rest of the
-6% rise of the cutoff, about 2.6%, we take to be the core's own, while one code
-step is 3.5%. The remaining ways are a servo that holds the master's
-cascode in saturation at fast_hot without gate current on the input node, and a
-start-up path for it.
+The present design is attempt 3 with the drawn integrator and a 25 pF Miller
+capacitor on the master's follower. Its whole sign-off run gives 105.9 Hz at
+fast_hot with code 4, 96.4 Hz at slow_cold and 99.6 Hz at typical. The trim bench
+now splits the drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - At the trim point
+     - Corner's temperature, 1.2 V
+     - 27 C, corner's supply
+     - At the corner
+   * - fast_hot
+     - 4
+     - 99.96 Hz
+     - 103.65 Hz
+     - 101.21 Hz
+     - 105.93 Hz
+   * - slow_cold
+     - 8
+     - 98.94 Hz
+     - 98.56 Hz
+     - 97.63 Hz
+     - 96.41 Hz
+   * - typical
+     - 6
+     - 99.59 Hz
+     - 99.59 Hz
+     - 99.59 Hz
+     - 99.59 Hz
+
+At fast_hot the temperature alone moves the cutoff up by 3.7% and the supply alone
+by 1.3%. The bias block bench at fast_hot gives legs 1.9 to 2.8% over their ratios
+to the master, because the master's cascode runs in triode at 70 C, and the DAC
+4.9% under its ideal at code 8, mostly the follower's gate current on the iref pin.
+The gm_cell bench at fast_hot gives gm per leg current up 0.5 to 1.0% from 1.2 to
+1.32 V. Of that, about 0.2% is the tails' own current and the rest the pairs' body
+effect, since their n-well sits on vdd. We measured this in a scratch operating point of
+the gm_cell at fast_hot, outside the committed benches. Cutting the body effect needs the pairs in a
+well of their own, a change of the drawn integrator that is not made.
 
 Headroom
 --------
@@ -184,10 +289,14 @@ least 4 UT + 50 mV of Vds, from the headroom bench.
 1. The 2 x 4 um pair unit left the smallest stage's pair at 0.09 V at fast_hot
    (see Input pair headroom against tail headroom).
 2. The 1 x 28 um unit met the row for the core, with 7.5 mV at fast_hot.
-3. The cascoded bank (present design) meets it at typical with 0.2 mV to spare,
-   and misses it at slow_cold (-60 mV on the cascodes of the 2.4 nA INT1 legs,
-   whose drains sit on a 0.5 V PMOS diode) and at fast_hot (-149 mV on the
-   master's cascode). Whole sign-off run of the present design.
+3. The cascoded bank meets it at typical with 0.2 mV to spare, and misses it at
+   slow_cold (-60 mV on the cascodes of the 2.4 nA INT1 legs, whose drains sit on a
+   0.5 V PMOS diode) and at fast_hot (-149 mV on the master's cascode).
+4. The servo amplifier draft above. Its scratch runs left the INT1 legs' cascodes
+   at 47 to 60 mV of Vds at slow_cold, under the 144 mV bar, and the amplifiers'
+   output devices at 128 to 152 mV at fast_hot, under 168 mV. Not landed.
 
-A lower lift and a lower cascode gate line at slow_cold, and the servo above at
-fast_hot, are the next steps.
+The present design gives 0.2 mV at typical, -58 mV at slow_cold and -149 mV at
+fast_hot in its whole sign-off run, now on the extracted integrator. At slow_cold
+the stack of lifted rail, bottom device, cascode and PMOS stage diode needs about
+1.16 V from a 1.08 V supply, so the INT1 stage diode or the rail has to move.

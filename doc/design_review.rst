@@ -104,3 +104,122 @@ The status names the last whole sign-off run, whose table is in the README.
 Case S1 is the case of the second reading, that the NMOS bias diodes cannot reach
 the Vds that the plan requires. It held, and the rows it moves stay listed in the
 pending list until they are met.
+
+Review of the first cut
+=======================
+
+The first cut was read as a netlist and run at the corners and at the crossings of
+the specification's ranges (cases C1 to C7). A proposed change of the bias block,
+PMOS-input servo amplifiers in place of the followers, was then given with the
+specification and the plan to a reviewer who had no part in it, who worked its
+cases through with small ngspice runs of the bias block (cases V1 to V9). The
+draft that answered them did not land, for the reasons in the design log, so V1
+to V9 name what the present design does about each case. Figures name the whole
+sign-off run of the present design unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 22 16 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Covered by
+     - Status
+   * - C1
+     - The cutoff after trim is 106.3 Hz at fast_hot. The master's cascode runs in triode at 70 C, the follower draws gate current from the iref pin, the core rises about 1% from 27 to 70 C and the gm_cell's tails see the supply.
+     - high
+     - Split the drift in the trim bench, then a servo with no NMOS gate on a counted node and the gm_cell's supply sensitivity cut.
+     - trim bench (fc_temperature_hz, fc_supply_hz), cutoff at every corner, crossings run
+     - Open. The trim bench prints the split. A servo amplifier draft cut the bank's drift to under 1% but was not landed (design log). The whole run gives 105.9 Hz at fast_hot, listed as pending.
+   * - C2
+     - Headroom is -149 mV at fast_hot (master's cascode) and -60 mV at slow_cold (INT1 legs' cascodes).
+     - high
+     - The C1 servo at fast_hot, room for the INT1 legs' cascodes at slow_cold.
+     - headroom bench at every corner, bottom_vds_mismatch_mv
+     - Open. -149 mV at fast_hot and -58 mV at slow_cold in the whole run, now on the extracted integrator. The bench prints bottom_vds_mismatch_mv. Listed as pending.
+   * - C3
+     - Supply rejection is 43.6 dB worst at slow_cold, with the worst at 140 to 160 Hz.
+     - medium
+     - Find the path and record it, then at least 46 dB worst over 20 samples.
+     - psrr at every corner, a split of vdd by parts in scratch copies of the psrr deck
+     - Open. Split on the servo draft at slow_cold sample 3: INT1 gave -41.6 dB per volt at 112 Hz, mostly its stage 3 and stage 1 tails, which have the least Vsd (0.16 to 0.17 V). The same integrator is in the present design. The whole run gives 42.7 dB worst (slow_cold sample 19), met against 40 dB, not 46 dB. Wider pair units in stages 1 and 3 reached 48.8 dB in the scratch copies but change the drawn integrator.
+   * - C4
+     - benches/headroom.sp is generated but does not say so.
+     - low
+     - Say which target writes it.
+     - reading
+     - Closed another way. The headroom bench is now a command that writes its deck into its run folder, so no generated deck is committed.
+   * - C5
+     - The stability bench wires the filter itself and leaves out the top level's wire loads.
+     - medium
+     - Instantiate the same top level with the loop joins brought out.
+     - stability at every corner
+     - Fixed. The top level is icefall_step_open with the CMFB and follower joins as ports, and icefall_step joins them. The bench opens all five loops.
+   * - C6
+     - The design log called the DAC off-switch leak fixed while 6.46% of a unit still leaks at fast_hot.
+     - low
+     - Say what is open, or mend it.
+     - bias block bench at fast_hot
+     - Open and stated. 6.46% at code 0 at fast_hot. PMOS switches were tried in the draft and made it worse.
+   * - C7
+     - With iref cut, the filter keeps 73% of its supply current at fast_hot.
+     - medium
+     - A servo with range below code 0, and an iref loss bench.
+     - iref_loss bench and row at every corner
+     - Open. The bench gives 72.5% at fast_hot, 6.0% at typical and 0.6% at slow_cold, listed as pending. The servo draft gave 40% at fast_hot.
+   * - V1
+     - Stack headroom at slow_cold in the servo plan: the master's cascode at 104 mV and the INT1 legs' cascodes at 60 mV, against 144 mV.
+     - high
+     - Hold the master's drain at a copy of the INT1 stage diode and re-budget the stack.
+     - headroom bench
+     - Taken into the draft (diode copy), which then carried supply ripple (C3). Open with C2.
+   * - V2
+     - Gate-line leakage at fast_hot near the servo's sink current (272 to 340 pA against a 304 pA tail).
+     - high
+     - Three times the leakage in sink current, or less gate area.
+     - a scratch operating point of the bias block with injected current
+     - Taken into the draft (0.3 x 40 um units, tails from Iref). Draft not landed.
+   * - V3
+     - Master servo loop at 35 to 43 deg at 0 C, codes 0, since the lifted rail takes up most of the gate swing.
+     - high
+     - Tails that follow the master's gm, and more margin.
+     - stability bench
+     - The draft reached 47 to 67 deg over 0 to 70 C in scratch loop runs. In the present follower design the stability bench gives 46.6 to 67 deg at the three corners.
+   * - V4
+     - Reference loop margin falls with the iref pin's capacitance.
+     - medium
+     - State a maximum pin capacitance and bench at it.
+     - stability bench with the pin's capacitance
+     - Open for the follower design, which the bench runs with 100 fF on the pin. The ports table states that value.
+   * - V5
+     - With iref cut at fast_hot the bank still draws 52%.
+     - medium
+     - More pull-down on the gate line.
+     - iref_loss bench
+     - Open with C7.
+   * - V6
+     - The servo amplifier's mirror diode collapses at fast_hot and moves the DAC by -0.68%.
+     - medium
+     - A longer mirror or the offset landed on a cascode.
+     - scratch operating points
+     - Draft only, not landed.
+   * - V7
+     - The servo bias from an NMOS on vcm draws up to 5 nA of gate current from vcm.
+     - medium
+     - Take the bias elsewhere.
+     - scratch operating points
+     - Taken into the draft (tails from Iref). The present design has no device on vcm but the integrators' gates.
+   * - V8
+     - Bias start-up of 23 to 73 ms, slew and leakage limited.
+     - medium
+     - Follows V2 and V3.
+     - startup bench
+     - The present design starts within 12.4 ms at slow_cold (startup row).
+   * - V9
+     - The power budget line for the bias is out of date.
+     - low
+     - Update it.
+     - power bench
+     - The present design gives 45.6 nW at typical.

@@ -3,7 +3,8 @@
 icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
 EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It cuts off at
 100 Hz after a 4-bit trim and falls at an asymptotic -30 dB/dec, from the chip's
-1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C), at about 45 nW. The filter is fully
+1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C), at about 46 nW. The trimmed cutoff
+still leaves its 95 to 105 Hz window at the fast, hot corner (see Results). The filter is fully
 differential, and each of its three integrators holds its output common mode
 with its own CMFB loop, so ripple on the shared rail reaches the differential
 output only through mismatch.
@@ -14,7 +15,9 @@ integrators in inverse-follow-the-leader-feedback form with input distribution
 (I. E. Sacu and M. Alci, "Low-power OTA-C Based Tuneable Fractional Order
 Filters", 2018, section 2.1). Each integrator is a tanh-doublet transconductor
 with PMOS input pairs of width ratio 5 (section 3 of the same paper), NMOS loads
-under a differential-difference-pair CMFB, and two 20 pF MIM capacitors.
+under a differential-difference-pair CMFB, and two 20 pF MIM capacitors. The
+integrator is drawn in KLayout from the kit's PCells and every figure below runs on
+its extracted netlist.
 
 ```
  inp, inn --+--------------+--------------+
@@ -24,37 +27,47 @@ under a differential-difference-pair CMFB, and two 20 pF MIM capacitors.
             ^              ^              ^      |
             +--------------+--------------+------+   -Vout into every integrator
 
- iref, code[3:0] --> [bias: steering DAC and cascoded NMOS mirror bank] --> one current per stage and CMFB
+ iref, code[3:0] --> [bias: steering DAC and cascoded NMOS mirror bank with follower servos] --> one current per stage and CMFB
  vcm --> the CMFB of each integrator
 ```
 
 ## Results
 
 The table is copied from spec/table.md of the whole sign-off run of 25 December
-2026 (`signoff run signoff/icefall_step.toml`, signoff 1.6c), on the schematic at
-the typical, slow_cold and fast_hot corners. Its verdict was SIGNOFF OPEN. The
-unmet rows stand in signoff/pending with their reasons.
+2026 (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at the typical,
+slow_cold and fast_hot corners. The three integrators ran as extracted by Magic
+from build/gds/integrator.gds, and the bias block, which is not drawn, as its
+schematic, so signoff labels each figure "on the schematic". Its verdict was
+SIGNOFF FAIL only because the pending list did not yet name the new iref_loss row,
+which stands there now with the other unmet rows and their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 106.34 | Hz | fast_hot | 97.78 | 106.34 | missed on the schematic |
-| least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.537 | dB/dec | slow_cold | -29.537 | -27.77 | met on the schematic |
-| -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 107.45 | Hz | typical | 107.45 | 107.45 | met on the schematic |
-| differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.22322 | dB | fast_hot | -0.22322 | -0.13468 | met on the schematic |
-| supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 43.594 | dB | slow_cold sample 16 | 43.594 | 78.718 | met on the schematic |
-| stretch goal for the supply rejection | at least 55 | 43.594 | dB | slow_cold sample 16 | 43.594 | 78.718 | missed on the schematic (stretch) |
-| THD at 30 Hz and 60 mV peak differential | at most 2 | 0.41959 | % | fast_hot vin_peak=0.06 | 0.39635 | 0.41959 | met on the schematic |
-| THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1626 | % | slow_cold vin_peak=0.1 | 1.5475 | 4.1626 | missed on the schematic (stretch) |
-| input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.854 | uVrms | fast_hot | 58.294 | 60.854 | met on the schematic |
-| mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 45.626 | nW | typical | 45.626 | 45.626 | met on the schematic |
-| cutoff at code 0 against the nominal code | at most -20 | -24.877 | % | fast_hot | -27.567 | -24.877 | met on the schematic |
-| cutoff at code 15 against the nominal code | at least 20 | 22.802 | % | fast_hot | 22.802 | 24.381 | met on the schematic |
-| largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 4.2299 | % | slow_cold | 3.356 | 4.2299 | met on the schematic |
-| largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 4.1079 | % | typical sample 8 | 3.5035 | 4.1079 | met on the schematic |
-| worst phase margin of the three CMFB loops | at least 45 | 74.494 | deg | typical | 74.494 | 77.128 | met on the schematic |
-| time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 6.2552 | ms | slow_cold | 2.3119 | 6.2552 | met on the schematic |
+| -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 105.92 | Hz | fast_hot | 96.406 | 105.92 | missed on the schematic |
+| least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.654 | dB/dec | slow_cold | -29.654 | -27.936 | met on the schematic |
+| -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 106.97 | Hz | typical | 106.97 | 106.97 | met on the schematic |
+| differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.19966 | dB | fast_hot | -0.19966 | -0.092632 | met on the schematic |
+| supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 42.688 | dB | slow_cold sample 19 | 42.688 | 74.697 | met on the schematic |
+| stretch goal for the supply rejection | at least 55 | 42.688 | dB | slow_cold sample 19 | 42.688 | 74.697 | missed on the schematic (stretch) |
+| THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42233 | % | fast_hot vin_peak=0.06 | 0.39758 | 0.42233 | met on the schematic |
+| THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1761 | % | slow_cold vin_peak=0.1 | 1.5641 | 4.1761 | missed on the schematic (stretch) |
+| input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.942 | uVrms | fast_hot | 55.113 | 60.942 | met on the schematic |
+| mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 45.632 | nW | typical | 45.632 | 45.632 | met on the schematic |
+| cutoff at code 0 against the nominal code | at most -20 | -24.856 | % | fast_hot | -27.556 | -24.856 | met on the schematic |
+| cutoff at code 15 against the nominal code | at least 20 | 22.742 | % | fast_hot | 22.742 | 24.347 | met on the schematic |
+| largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 4.1514 | % | slow_cold | 3.3207 | 4.1514 | met on the schematic |
+| largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8623 | % | typical sample 9 | 3.5406 | 3.8623 | met on the schematic |
+| worst phase margin of the three CMFB loops | at least 45 | 72.909 | deg | typical | 72.909 | 75.344 | met on the schematic |
+| time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 12.359 | ms | slow_cold | 2.9615 | 12.359 | met on the schematic |
 | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 |  | dB |  |  |  | not measured |
 | smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest | at least 0 | -149.18 | mV | fast_hot | -149.18 | 0.2183 | missed on the schematic |
+| worst phase margin of the two bias follower servo loops at codes 0, 8 and 15 | at least 45 | 46.569 | deg | typical | 46.569 | 54.578 | met on the schematic |
+| supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 72.508 | % | fast_hot | 0.56344 | 72.508 | missed on the schematic |
+
+The integrator's own configuration (`signoff run signoff/integrator.toml`) passed
+DRC, LVS and extraction, with a CMFB phase margin of 71 to 75 deg on the extracted
+cell, and its verdict was SIGNOFF PASS. Our own rule check (`make rules`) found no
+violation of LU.b or of the wide-metal spacing rules in the same GDS.
 
 ![Response at typical, code 8](doc/response.png)
 
@@ -69,7 +82,7 @@ doc/response.png is written by `make plots` from the main job.
 | inp, inn | input | Differential input at a common mode of vcm, 60 mV peak differential full scale |
 | outp, outn | output | Differential output at vcm, high impedance, for a gate load of at most 1 pF a side |
 | vcm | input | Common-mode reference, 0.55 V, gate input only |
-| iref | input | PTAT reference current, 2 nA at 27 C, sourced into the pin from the reference's own supply |
+| iref | input | PTAT reference current, 2 nA at 27 C, sourced into the pin from the reference's own supply. Every figure assumes at most 100 fF on the pin |
 | code0 to code3 | input | Cutoff code at CMOS levels of vdd, code3 the MSB. Code 8 is nominal |
 
 The cutoff scales with (22 + code)/30. The code is chosen once per die at 27 C
@@ -86,10 +99,15 @@ packages of requirements.txt into build/venv first.
 | `make test` | Runs the tests of the design script, the bank's finger counts in the netlist, the measurements and the headroom bench's netlist reader and device rules |
 
 `make design` prints the design script's gains, time constants, stage
-transconductances and bank finger counts. `make signoff` runs the whole sign-off.
+transconductances and bank finger counts. `make gds` draws the integrator into
+build/gds/integrator.gds, `make rules` checks it with layout/rules.py and
+`make layout_png` redraws doc/integrator_layout.png. `make signoff` runs the whole
+sign-off of the filter. `make crossings` and `make mismatch` run the records too long
+for CI and write doc/crossings.rst.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
-under $PDK_ROOT, Python 3.11, and `signoff`, the project's sign-off command. The
+under $PDK_ROOT, KLayout 0.30 with the kit's PCells, Python 3.11, and `signoff`,
+the project's sign-off command. The
 last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
 signed off. Open items that the verdict allows stand in signoff/pending, each
 with its reason.
@@ -98,9 +116,11 @@ with its reason.
 
 | Folder | Contents |
 |---|---|
-| spice | The blocks: gm_cell, cmfb, integrator, bias and the top level icefall_step |
+| spice | The blocks: gm_cell, cmfb, integrator, bias and the top level icefall_step, with its open form for the stability bench |
+| layout | The integrator's layout script, our own rule check and the picture script |
 | benches | ngspice testbenches, one for each group of rows, and block benches |
 | icefall | Design script, measurements, post scripts, the trim search and the headroom bench |
-| signoff | The sign-off configuration, the locked limits and the pending list |
+| signoff | The filter's and the integrator's sign-off configurations, the locked limits and the pending list |
+| crossings | The configuration of the crossings run, outside CI |
 | tests | Tests, their input cases and the planted faults |
-| doc | Design review, design log and the response plot |
+| doc | Design review, design log, the crossings record, the response plot and the layout picture |
