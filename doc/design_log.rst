@@ -236,6 +236,10 @@ corner's process. Figures are from the trim bench.
    with code 4 and 97.8 Hz at slow_cold.
 4. The servo amplifier draft above. 105.2 Hz at fast_hot in the trim bench of that
    draft, not landed.
+5. A master cascode-bias diode of four fingers instead of one, to lower the cascode
+   gate line by about 50 mV and give the master's cascode room at 70 C. The bias
+   block bench at fast_hot put the legs 2.4 to 3.9% over their ratios to the
+   master, against 1.9 to 2.8% before, so it was dropped.
 
 The present design is attempt 3 with the drawn integrator and a 25 pF Miller
 capacitor on the master's follower. Its whole sign-off run gives 105.9 Hz at
