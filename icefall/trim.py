@@ -61,10 +61,14 @@ def main():
     figures = post.response(corner)
 
     # DRIFT SPLIT
-    # The corner's temperature alone, then the corner's supply alone
+    # The corner's temperature alone, then the corner's supply alone. Where that is
+    # the corner itself, as at typical, the corner's run stands.
     temperature, supply = corner_conditions(header)
     split = {}
     for name, (temp, vdd) in (("temperature", (temperature, TRIM_VDD)), ("supply", (TRIM_TEMP, supply))):
+        if (temp, vdd) == (temperature, supply):
+            split[name] = figures["fc_hz"]
+            continue
         run = folder / name
         simulate(run, f"icefall-step trimmed response, {name} alone", header_at(header, temp, vdd),
                  with_code(deck_body("response.sp"), code))
