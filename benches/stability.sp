@@ -34,8 +34,10 @@ iinject_master vss master_driver dc 0 ac 0
 
 .control
 * Newton's method starts from the testbench's hint. Where it fails, as it does at
-* slow_cold, the operating point comes from a 20 ms transient from zero.
-optran 0 0 0 10u 20m 0
+* slow_cold, the operating point comes from a transient from zero. At 20 ms INT3's
+* outputs can still be slewing at slow_cold, and a loop measured there reads far too
+* little phase margin, so the transient runs for 100 ms.
+optran 0 0 0 10u 100m 0
 foreach code 8 0 15
   let b0 = $code - 2 * floor($code / 2)
   let b1 = floor($code / 2) - 2 * floor($code / 4)

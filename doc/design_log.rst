@@ -217,6 +217,86 @@ worked nine cases through an earlier form of it (V1 to V9 in the design review).
   that cannot find the dead state, and more sink current on the gate line at
   fast_hot. The draft is kept outside the project.
 
+Supply ripple through the INT1 tails at slow_cold
+-------------------------------------------------
+
+The whole sign-off run gave 42.69 dB of supply rejection at slow_cold (sample 19)
+and 45.18 dB at sample 7, with the worst at 140 to 180 Hz where the filter peaks.
+Typical and fast_hot gave 60.3 dB or more. We split the path in scratch copies of
+those two slow_cold samples, each with one part on a ripple-free supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple on
+     - Sample 19
+     - Sample 7
+   * - Whole filter
+     - 42.69 dB
+     - 45.18 dB
+   * - Integrators only, bias block and code pins clean
+     - 42.47 dB
+     - 45.18 dB
+   * - Bias block and code pins only
+     - 71.63 dB
+     - 70.10 dB
+   * - INT1 only
+     - 42.73 dB
+     - not run
+   * - INT2 only
+     - 74.15 dB
+     - not run
+   * - INT3 only
+     - 76.68 dB
+     - not run
+   * - INT1 stage 3 mirror only (diode and tails)
+     - 42.12 dB
+     - not run
+   * - INT1 stage 1 mirror only
+     - 57.31 dB
+     - not run
+   * - INT1 stage 3 and stage 1 pair wells only
+     - 60.01 and 62.91 dB
+     - not run
+   * - INT1 CMFB or wiring capacitance to vdd only
+     - 76.60 and 73.12 dB
+     - not run
+
+- Path. The ripple reaches the tail nodes of INT1's stages 3 and 1 through the
+  tails themselves, the 0.15 x 100 um PMOS of the gm_cell mirror. The tail node sits
+  one pair Vsg above the inputs, which the loops hold against vss, so the whole
+  ripple falls across the tails' Vsd. The bias block's share is under -70 dB.
+- Cause. At slow_cold the 2.2 to 2.4 nA tails run in moderate inversion, 0.15 V
+  over threshold, with only 0.164 to 0.167 V of Vsd, so they sit at the edge of
+  saturation. In sample 19 the stage 3 tails had output conductances of 0.98 and
+  1.37 nS, about half their current per volt. An unequal doublet pair passes two
+  thirds of the difference between its two tail currents to the differential
+  output, and the loop peaks near 150 Hz.
+- Fix. Mirror devices of 0.3 x 100 um in every stage (see Supply rejection below).
+  The tails keep their Vsd, but their saturation voltage falls. In a scratch copy
+  of sample 19 the stage 3 tails' conductances fell to 0.36 and 0.34 nS and their
+  currents to within 1.5% of each other (2.10 and 2.37 nA before). In the drawn
+  design's worst slow_cold sample (53.4 dB) no single group dominates any more. The
+  stage 1 and 3 mirrors, the pair wells and the CMFB give 58 to 66 dB each when
+  rippled alone.
+
+Stability bench measured INT3 while it slewed
+---------------------------------------------
+
+With the 0.3 um gm_cell mirror the stability bench gave 36.7 deg on INT3's CMFB
+loop at slow_cold, against 81.2 deg before, while the other two loops kept 73 and
+78 deg.
+
+- Cause. After each code's reset, Newton's method failed at slow_cold and the
+  operating point came from the 20 ms transient. INT3's outputs were then still
+  61 mV under vcm and rising, with about 0.93 nA a side charging the 20 pF
+  capacitors and the loads nearly off, so the loop was measured away from its
+  operating point. Before the change Newton's method happened to converge there.
+- Fix. The stability bench's transient runs for 100 ms. A scratch copy of the INT3
+  loop at slow_cold then gave 81.3 deg, the same as the old design's figure. The
+  psrr bench's 20 ms transient also leaves INT3 about 20 mV short at slow_cold, but
+  a 100 ms transient moved its worst sample by only 0.08 dB.
+
 Recorded attempts at missed rows
 ================================
 
@@ -284,6 +364,12 @@ effect, since their n-well sits on vdd. We measured this in a scratch operating 
 the gm_cell at fast_hot, outside the committed benches. Cutting the body effect needs the pairs in a
 well of their own, a change of the drawn integrator that is not made.
 
+With the 0.3 um gm_cell mirror (see Supply rejection), the trim bench gives
+104.2 Hz at fast_hot with code 4, 96.2 Hz at slow_cold with code 8 and 98.9 Hz at
+typical with code 6. At fast_hot the drift from the trim point to the corner is
+still 6.2%, but the trim point itself fell from 99.96 to 98.10 Hz. The row is met
+with 0.8 Hz to spare, and that margin rests on where code 4 lands.
+
 Headroom
 --------
 
@@ -304,3 +390,107 @@ The present design gives 0.2 mV at typical, -58 mV at slow_cold and -149 mV at
 fast_hot in its whole sign-off run, now on the extracted integrator. At slow_cold
 the stack of lifted rail, bottom device, cascode and PMOS stage diode needs about
 1.16 V from a 1.08 V supply, so the INT1 stage diode or the rail has to move.
+
+The 0.3 um gm_cell mirror (see Supply rejection) moved the stage diode. It needs
+about 60 mV less Vsg at slow_cold, and the headroom bench then gives 2.6 mV there,
+on the cascodes of the INT1 legs (147 mV of Vds against a bar of 144 mV). Typical
+keeps 0.2 mV and fast_hot reads -149.8 mV on the master's cascode. At fast_hot the
+smallest stage diode, INT1's 0.17 nA second stage, keeps 52 mV of margin (71 mV
+before), and the pairs of that stage keep 2.7 mV.
+
+Supply rejection
+----------------
+
+The own row psrr_goal asks for at least 46 dB over 20 mismatch samples at each
+corner, from the psrr bench. The last whole sign-off run gave 42.69 dB at slow_cold
+sample 19. The scratch figures of attempts 2 and 3 come from copies of that run's
+slow_cold samples 19 and 7 with the extracted integrator's devices resized, so the
+layout was not redrawn for them.
+
+1. Pair units of 4 x 28 um instead of 1 x 28 um in stages 1 and 3, in a scratch bias
+   block that is not the committed one. 48.8 dB at slow_cold.
+2. The same pair units on the committed design, as a scratch copy. 53.1 dB at sample
+   19 and 50.0 dB at sample 7. Not landed. A wider unit lowers the pairs' Vsg, which
+   is also their Vsd, by about n UT ln 4. The cell is shared, so INT2's 0.39 nA first
+   stage, which has 24 mV of headroom margin at fast_hot, would fall under the bar.
+   It also only lifts the tails' Vsd by about 30 mV, while the tails' saturation
+   voltage is the cause.
+3. Wider mirror devices in stages 1 and 3, as scratch copies. Samples 19 and 7 gave
+   65.8 and 56.3 dB at 0.3 um, 65.9 and 57.3 dB at 0.45 um, 65.9 and 57.5 dB at
+   0.6 um and 65.9 and 57.7 dB at 1 um. Widening stage 2 as well changed them by
+   under 0.6 dB. The gain is whole at 0.3 um, where other paths take over.
+4. Mirror devices of 0.3 x 100 um in all three stages of the gm_cell, drawn. In
+   scratch copies of all 20 samples the worst was 56.2 dB at slow_cold, 62.5 dB at
+   fast_hot and 59.9 dB at typical. On the drawn and extracted integrator the psrr
+   bench gave the figures below. Met, and landed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before, whole sign-off run
+     - After, psrr bench
+   * - slow_cold
+     - 42.69 dB (sample 19)
+     - 53.36 dB (sample 19)
+   * - fast_hot
+     - 62.74 dB (sample 7)
+     - 58.49 dB (sample 19)
+   * - typical
+     - 60.30 dB (sample 7)
+     - 55.13 dB (sample 19)
+
+The new extraction numbers its devices in another order, so a sample number draws
+other mismatch than before. The drawn design's sample 19 with the mirror set back to
+0.15 um in a scratch copy gave 48.09 dB at slow_cold, 58.63 dB at fast_hot and
+55.07 dB at typical. The change gains 5.3 dB at slow_cold on the same draw and leaves
+the other two corners within 0.15 dB. At typical that sample is set by the pair
+wells, which sit on vdd (61.8 dB with only the stage 3 wells rippled).
+
+The same change lifts the stage lines by about 60 mV at slow_cold, because the wider
+diode needs less Vsg. The cascodes of the 2.4 nA INT1 legs in the bias block then
+get 147 mV of Vds instead of 86 mV.
+
+The other rows, from their benches on the drawn design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - slow_cold
+     - fast_hot
+     - typical
+   * - cutoff (trim bench)
+     - 96.2 Hz
+     - 104.2 Hz
+     - 98.9 Hz
+   * - slope
+     - -29.65 dB/dec
+     - -28.03 dB/dec
+     - -28.98 dB/dec
+   * - function_typical
+     - not judged
+     - not judged
+     - 106.3 Hz
+   * - thd at 60 mV
+     - 0.41%
+     - 0.42%
+     - 0.40%
+   * - noise
+     - 53.7 uVrms
+     - 60.4 uVrms
+     - 58.3 uVrms
+   * - headroom
+     - 2.6 mV
+     - -149.8 mV
+     - 0.2 mV
+   * - cmfb_stability (100 ms transient)
+     - 73.2 deg
+     - 75.2 deg
+     - 72.9 deg
+   * - code_step
+     - 4.15%
+     - 3.31%
+     - 3.53%
+
+The startup bench gave 12.4 ms at slow_cold and the power bench 45.6 nW at typical.

@@ -77,18 +77,23 @@ def dummy(x, y, tie_y):
 
 
 # LONG STRIP
-# One 0.15 um finger, its gate contact tab um from the left end. Returns the x of
-# its left and right contacts and their y.
-def strip(kind, length, x, y, tab, diode=False):
-    place(kind, {"w": "0.15u", "l": f"{length}u", "ng": "1"}, x, y)
+# One finger of 0.15 or 0.3 um, its gate contact tab um from the left end. Returns
+# the x of its left and right contacts and their y. The PCell widens a 0.15 um
+# finger to 0.3 um under its contacts, which puts the right contact 0.06 um further out.
+RIGHT_CONTACT = {0.15: 0.51, 0.3: 0.45}
+
+
+def strip(kind, length, x, y, tab, diode=False, width=0.15):
+    place(kind, {"w": f"{width}u", "l": f"{length}u", "ng": "1"}, x, y)
     box("GatPoly", x + tab - 0.15, y + 0.4, x + tab + 0.15, y + 0.56)
     via("GatPoly", "Metal1", x + tab, y + 0.7)
     box("Metal1", x + tab - 0.2, y + 0.57, x + tab + 0.2, y + 0.83)
+    right = length + RIGHT_CONTACT[width]
     if diode:
-        drain = 0.07 if tab < length / 2 else length + 0.51
+        drain = 0.07 if tab < length / 2 else right
         box("Metal1", x + tab, y + 0.57, x + drain + 0.16, y + 0.83)
         box("Metal1", x + drain, y + 0.02, x + drain + 0.16, y + 0.83)
-    return x + 0.15, x + length + 0.59, y + 0.15
+    return x + 0.15, x + right + 0.08, y + 0.15
 
 
 # FLOORPLAN
@@ -151,7 +156,7 @@ for stage, base in enumerate(ROW_Y[:3], start=1):
     box("Metal1", MIRROR_X - 1.2, base + 0.5, MIRROR_X - 0.8, base + 29.6)
     for y, drain in ((12.5, "tail_a"), (14.5, None), (16.5, "tail_b")):
         source_x, drain_x, contact_y = strip("pmos", 100, MIRROR_X, base + y, 99.5,
-                                             diode=drain is None)
+                                             diode=drain is None, width=0.3)
         box("Metal1", MIRROR_X - 1.2, contact_y - 0.13, source_x + 0.08, contact_y + 0.13)
         via("Metal1", "Metal2", MIRROR_X + 99.5, base + y + 0.7)
         if drain:
