@@ -108,7 +108,7 @@ stepping failed), and its short fallback transient left the bias half started.
   stopped with a too small timestep at fast_hot, 10 us does not.
 
 Tune bench stopped at slow_cold
-------------------------------
+-------------------------------
 
 In a whole sign-off run the tune bench gave no figure at slow_cold. Every
 operating point stopped with a too small timestep at the iref node.
@@ -369,6 +369,32 @@ With the 0.3 um gm_cell mirror (see Supply rejection), the trim bench gives
 typical with code 6. At fast_hot the drift from the trim point to the corner is
 still 6.2%, but the trim point itself fell from 99.96 to 98.10 Hz. The row is met
 with 0.8 Hz to spare, and that margin rests on where code 4 lands.
+
+Reference loss at fast_hot
+--------------------------
+
+The row is the project's own. With Iref cut for 120 ms, the filter may keep at
+most a third of its supply current. Figures are from the iref loss bench at
+fast_hot.
+
+1. The servo amplifier draft above. 40%, not landed.
+2. An NMOS switch of 0.15 x 10 um in series with the master rail's lift, with its
+   gate on the iref pin. 53.8%. The pin falls only to 87 mV, because the reference
+   cascode ties it to the reference rail, and an LV NMOS at 70 C on the fast
+   process still conducts at that gate voltage. In normal operation the switch
+   also raised the master rail by 9.5 mV at fast_hot, where the headroom row is
+   already missed. Dropped.
+3. The same switch under both lifts, the reference rail's too. 55.4%, dropped for
+   the same reasons.
+
+The present design gives 72.5% at fast_hot, 6.0% at typical and 0.6% at slow_cold.
+Node probes of the present design 125 ms after the cut show why. The master's drain
+falls to 25 mV above its rail, and its follower holds the gate line only 83 mV
+under the drain, since the sink, whose gate is on the reference rail, still
+carries current there. The master's Vgs goes from -49 mV to -59 mV, and a bank
+unit at fast_hot keeps about three quarters of its current for that step. Turning the bank off
+needs about -150 mV, so the gate line needs a sink that grows when Iref is lost,
+or a servo with range below its nominal point.
 
 Headroom
 --------
