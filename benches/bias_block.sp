@@ -30,21 +30,21 @@ Xbias vdd 0 iref code0 code1 code2 code3 int1_stage1 int1_stage2 int1_stage3 int
 * Each leg drives the PMOS diode of its block, on a supply of its own so that the
 * block's own supply current can be read apart from the legs
 Vmeter_int1_stage1 load_supply load_int1_stage1 0
-Xload_int1_stage1 int1_stage1 int1_stage1 load_int1_stage1 load_int1_stage1 sg13_lv_pmos w=0.15u l=100u
+Xload_int1_stage1 int1_stage1 int1_stage1 load_int1_stage1 load_int1_stage1 sg13_lv_pmos w=0.3u l=100u
 Vmeter_int1_stage2 load_supply load_int1_stage2 0
-Xload_int1_stage2 int1_stage2 int1_stage2 load_int1_stage2 load_int1_stage2 sg13_lv_pmos w=0.15u l=100u
+Xload_int1_stage2 int1_stage2 int1_stage2 load_int1_stage2 load_int1_stage2 sg13_lv_pmos w=0.3u l=100u
 Vmeter_int1_stage3 load_supply load_int1_stage3 0
-Xload_int1_stage3 int1_stage3 int1_stage3 load_int1_stage3 load_int1_stage3 sg13_lv_pmos w=0.15u l=100u
+Xload_int1_stage3 int1_stage3 int1_stage3 load_int1_stage3 load_int1_stage3 sg13_lv_pmos w=0.3u l=100u
 Vmeter_int2_stage1 load_supply load_int2_stage1 0
-Xload_int2_stage1 int2_stage1 int2_stage1 load_int2_stage1 load_int2_stage1 sg13_lv_pmos w=0.15u l=100u
+Xload_int2_stage1 int2_stage1 int2_stage1 load_int2_stage1 load_int2_stage1 sg13_lv_pmos w=0.3u l=100u
 Vmeter_int2_stage2 load_supply load_int2_stage2 0
-Xload_int2_stage2 int2_stage2 int2_stage2 load_int2_stage2 load_int2_stage2 sg13_lv_pmos w=0.15u l=100u
+Xload_int2_stage2 int2_stage2 int2_stage2 load_int2_stage2 load_int2_stage2 sg13_lv_pmos w=0.3u l=100u
 Vmeter_int2_stage3 load_supply load_int2_stage3 0
-Xload_int2_stage3 int2_stage3 int2_stage3 load_int2_stage3 load_int2_stage3 sg13_lv_pmos w=0.15u l=100u
+Xload_int2_stage3 int2_stage3 int2_stage3 load_int2_stage3 load_int2_stage3 sg13_lv_pmos w=0.3u l=100u
 Vmeter_int3_stage1 load_supply load_int3_stage1 0
-Xload_int3_stage1 int3_stage1 int3_stage1 load_int3_stage1 load_int3_stage1 sg13_lv_pmos w=0.15u l=100u
+Xload_int3_stage1 int3_stage1 int3_stage1 load_int3_stage1 load_int3_stage1 sg13_lv_pmos w=0.3u l=100u
 Vmeter_int3_stage2 load_supply load_int3_stage2 0
-Xload_int3_stage2 int3_stage2 int3_stage2 load_int3_stage2 load_int3_stage2 sg13_lv_pmos w=0.15u l=100u
+Xload_int3_stage2 int3_stage2 int3_stage2 load_int3_stage2 load_int3_stage2 sg13_lv_pmos w=0.3u l=100u
 Vmeter_int1_cmfb load_supply load_int1_cmfb 0
 Xload_int1_cmfb int1_cmfb int1_cmfb load_int1_cmfb load_int1_cmfb sg13_lv_pmos w=0.15u l=30u
 Vmeter_int2_cmfb load_supply load_int2_cmfb 0

@@ -3,9 +3,9 @@
 icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
 EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It cuts off at
 100 Hz after a 4-bit trim and falls at an asymptotic -30 dB/dec, from the chip's
-1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C), at about 46 nW. The trimmed cutoff
-still leaves its 95 to 105 Hz window at the fast, hot corner (see Results). The filter is fully
-differential, and each of its three integrators holds its output common mode
+1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C), at about 46 nW. The trimmed
+cutoff stays within 95 to 105 Hz at the three corners, with 0.8 Hz to spare at
+the fast, hot corner (see Results). The filter is fully differential, and each of its three integrators holds its output common mode
 with its own CMFB loop, so ripple on the shared rail reaches the differential
 output only through mismatch.
 
@@ -34,7 +34,7 @@ its extracted netlist.
 ## Results
 
 The table is copied from spec/table.md of the whole sign-off run of 25 December
-2026 (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at the typical,
+2026 on commit 4c0b26c (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at the typical,
 slow_cold and fast_hot corners. The three integrators ran as extracted by Magic
 from build/gds/integrator.gds, and the bias block, which is not drawn, as its
 schematic, so signoff labels each figure "on the schematic". Its verdict was
@@ -42,26 +42,27 @@ SIGNOFF OPEN. The unmet rows stand in signoff/pending with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 105.92 | Hz | fast_hot | 96.406 | 105.92 | missed on the schematic |
-| least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.654 | dB/dec | slow_cold | -29.654 | -27.936 | met on the schematic |
-| -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 106.97 | Hz | typical | 106.97 | 106.97 | met on the schematic |
-| differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.19966 | dB | fast_hot | -0.19966 | -0.092632 | met on the schematic |
-| supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 42.688 | dB | slow_cold sample 19 | 42.688 | 74.697 | met on the schematic |
-| stretch goal for the supply rejection | at least 55 | 42.688 | dB | slow_cold sample 19 | 42.688 | 74.697 | missed on the schematic (stretch) |
-| THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42233 | % | fast_hot vin_peak=0.06 | 0.39758 | 0.42233 | met on the schematic |
-| THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1761 | % | slow_cold vin_peak=0.1 | 1.5641 | 4.1761 | missed on the schematic (stretch) |
-| input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.942 | uVrms | fast_hot | 55.113 | 60.942 | met on the schematic |
-| mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 45.632 | nW | typical | 45.632 | 45.632 | met on the schematic |
-| cutoff at code 0 against the nominal code | at most -20 | -24.856 | % | fast_hot | -27.556 | -24.856 | met on the schematic |
-| cutoff at code 15 against the nominal code | at least 20 | 22.742 | % | fast_hot | 22.742 | 24.347 | met on the schematic |
-| largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 4.1514 | % | slow_cold | 3.3207 | 4.1514 | met on the schematic |
-| largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8623 | % | typical sample 9 | 3.5406 | 3.8623 | met on the schematic |
-| worst phase margin of the three CMFB loops | at least 45 | 72.909 | deg | typical | 72.909 | 75.344 | met on the schematic |
-| time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 12.359 | ms | slow_cold | 2.9615 | 12.359 | met on the schematic |
+| -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 104.2 | Hz | fast_hot | 96.235 | 104.2 | met on the schematic |
+| least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.65 | dB/dec | slow_cold | -29.65 | -28.026 | met on the schematic |
+| -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 106.27 | Hz | typical | 106.27 | 106.27 | met on the schematic |
+| differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.20327 | dB | fast_hot | -0.20327 | -0.092563 | met on the schematic |
+| supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | met on the schematic |
+| stretch goal for the supply rejection | at least 55 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | missed on the schematic (stretch) |
+| THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42496 | % | fast_hot vin_peak=0.06 | 0.39749 | 0.42496 | met on the schematic |
+| THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1694 | % | slow_cold vin_peak=0.1 | 1.573 | 4.1694 | missed on the schematic (stretch) |
+| input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.444 | uVrms | fast_hot | 53.688 | 60.444 | met on the schematic |
+| mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 45.554 | nW | typical | 45.554 | 45.554 | met on the schematic |
+| cutoff at code 0 against the nominal code | at most -20 | -24.807 | % | fast_hot | -27.567 | -24.807 | met on the schematic |
+| cutoff at code 15 against the nominal code | at least 20 | 22.596 | % | fast_hot | 22.596 | 24.282 | met on the schematic |
+| largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 4.1525 | % | slow_cold | 3.3074 | 4.1525 | met on the schematic |
+| largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8911 | % | typical sample 5 | 3.5166 | 3.8911 | met on the schematic |
+| worst phase margin of the three CMFB loops | at least 45 | 72.873 | deg | typical | 72.873 | 75.237 | met on the schematic |
+| time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 12.364 | ms | slow_cold | 2.9956 | 12.364 | met on the schematic |
 | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 |  | dB |  |  |  | not measured |
-| smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest | at least 0 | -149.18 | mV | fast_hot | -149.18 | 0.2183 | missed on the schematic |
-| worst phase margin of the two bias follower servo loops at codes 0, 8 and 15 | at least 45 | 46.569 | deg | typical | 46.569 | 54.578 | met on the schematic |
-| supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 72.508 | % | fast_hot | 0.56344 | 72.508 | missed on the schematic |
+| smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest | at least 0 | -149.8 | mV | fast_hot | -149.8 | 2.551 | missed on the schematic |
+| supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | met on the schematic |
+| worst phase margin of the two bias follower servo loops at codes 0, 8 and 15 | at least 45 | 46.566 | deg | typical | 46.566 | 54.587 | met on the schematic |
+| supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 72.485 | % | fast_hot | 0.56389 | 72.485 | missed on the schematic |
 
 The integrator's own configuration (`signoff run signoff/integrator.toml`) passed
 DRC, LVS and extraction, with a CMFB phase margin of 71 to 75 deg on the extracted
