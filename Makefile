@@ -93,3 +93,21 @@ mismatch: $(VENV)/ready
 	$(TOOLS) signoff sim $(CONFIG) psrr tune --corner $(MAIN_CORNERS) --samples $(SAMPLES) -j $(JOBS) \
 	  --out build/mismatch/runs > build/mismatch/sim.log 2>&1; echo $$? > build/mismatch/exit
 	$(PYTHON) -m icefall.crossings mismatch build/mismatch --samples $(SAMPLES)
+
+# PINS
+# The pins benches at the sign-off corners, outside CI. The figures go into the README's
+# pin table and the datasheet, each with the run's stamp.
+PINS_CONFIG := crossings/icefall_step_pins.toml
+PINS_BENCHES := pins_rest pins_swing pins_input_cm pins_vcm pins_code_step
+
+.PHONY: pins
+
+pins: $(VENV)/ready
+	rm -rf build/pins
+	$(TOOLS) signoff sim $(PINS_CONFIG) $(PINS_BENCHES) --corner $(MAIN_CORNERS) -j $(JOBS) \
+	  --out build/pins > build/pins.log 2>&1; echo $$? > build/pins.exit
+	mv build/pins.log build/pins.exit build/pins/
+	$(STAMP) > build/pins/stamp
+	cat build/pins/stamp
+	$(PYTHON) -m icefall.pins summary build/pins > build/pins/summary.txt; status=$$?; \
+	  cat build/pins/summary.txt; test $$status = 0 && test "$$(cat build/pins/exit)" = 0
