@@ -65,6 +65,7 @@ SHORT_BENCHES := trim response headroom stability startup
 MAIN_CORNERS := typical,slow_cold,fast_hot
 SAMPLES := 100
 JOBS := 2
+MISMATCH_BENCHES := psrr tune
 STAMP = { echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "signoff = $$(signoff --version)"; \
 	echo "commit = $$(git describe --always --dirty)"; }
 
@@ -90,9 +91,9 @@ mismatch: $(VENV)/ready
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	$(STAMP) > build/mismatch/stamp
-	$(TOOLS) signoff sim $(CONFIG) psrr tune --corner $(MAIN_CORNERS) --samples $(SAMPLES) -j $(JOBS) \
+	$(TOOLS) signoff sim $(CONFIG) $(MISMATCH_BENCHES) --corner $(MAIN_CORNERS) --samples $(SAMPLES) -j $(JOBS) \
 	  --out build/mismatch/runs > build/mismatch/sim.log 2>&1; echo $$? > build/mismatch/exit
-	$(PYTHON) -m icefall.crossings mismatch build/mismatch --samples $(SAMPLES)
+	$(PYTHON) -m icefall.crossings mismatch build/mismatch --samples $(SAMPLES) --benches "$(MISMATCH_BENCHES)"
 
 # PINS
 # The pins benches at the sign-off corners, outside CI. The figures go into the README's

@@ -446,13 +446,16 @@ def failure_lines(text, benches):
     return lines
 
 
-def mismatch_section(folder, count, main_config=MAIN_CONFIG, root=ROOT):
+def mismatch_section(folder, count, main_config=MAIN_CONFIG, root=ROOT, benches=None):
     """The section's lines and the errors that make the run fail."""
     folder = Path(folder)
     stamp = read_stamp(folder)
     rows = read_rows(main_config, root)
     corners = [corner["name"] for corner in read_corners(main_config, root)]
-    benches = {figure.split(".")[0] for figure in MISMATCH_FIGURES}
+    known = [figure.split(".")[0] for figure in MISMATCH_FIGURES]
+    benches = set(known if benches is None else benches)
+    if not benches or not benches <= set(known):
+        raise CrossingsError(f"the mismatch benches are {', '.join(known)}")
     errors = []
     status = read_exit(folder / "exit")
     log = folder / "sim.log"
@@ -469,6 +472,9 @@ def mismatch_section(folder, count, main_config=MAIN_CONFIG, root=ROOT):
     for figure in MISMATCH_FIGURES:
         judging = sample_rows(rows, figure)
         limit = ", ".join(row.bound() for row in judging)
+        if figure.split(".")[0] not in benches:
+            table += [(figure, corner, f"0 of {count}", "", "", "", "", limit, "not run") for corner in corners]
+            continue
         try:
             samples, missing = read_samples(values, judging, figure, corners, count)
         except CrossingsError as error:
@@ -495,14 +501,19 @@ def mismatch_section(folder, count, main_config=MAIN_CONFIG, root=ROOT):
                 ", ".join(status_of(row, result["worst"]) for row in judging),
             ))
 
+    ran = [bench for bench in known if bench in benches]
     body = heading("Mismatch", "-") + paragraph(
         "We run the supply rejection and the code step over fixed-seed mismatch samples at "
-        f"the sign-off corners, with ``signoff sim {shown(main_config, root)} psrr tune --corner "
+        f"the sign-off corners, with ``signoff sim {shown(main_config, root)} {' '.join(ran)} --corner "
         f"{','.join(corners)} --samples {count}``. {ran_sentence(stamp)} "
         "The worst sample is the one nearest to failing the binding row. The deviation is "
         "the standard deviation of the samples, with n - 1 in its denominator. The status "
         "is that of the worst sample."
     )
+    skipped = [bench for bench in known if bench not in benches]
+    if skipped:
+        body += paragraph(f"This run left out the {' and '.join(skipped)} bench, whose rows read "
+                          "\"not run\" below.")
     if misses:
         limits = "its limit" if len(misses) == 1 else "their limits"
         body += paragraph(f"{counted(len(misses), 'worst sample')} missed {limits}.") + bullets(misses)
@@ -562,6 +573,7 @@ def main(argv=None):
     parser.add_argument("section", choices=SECTIONS)
     parser.add_argument("folder", help="the runs of the section")
     parser.add_argument("--samples", type=int, help="samples asked for (mismatch)")
+    parser.add_argument("--benches", help="benches run, separated by spaces (mismatch, default all)")
     parser.add_argument("--document", default=str(DOCUMENT))
     arguments = parser.parse_args(argv)
     try:
@@ -570,7 +582,8 @@ def main(argv=None):
         else:
             if arguments.samples is None:
                 raise CrossingsError("mismatch needs --samples")
-            lines, errors = mismatch_section(arguments.folder, arguments.samples)
+            benches = None if arguments.benches is None else arguments.benches.split()
+            lines, errors = mismatch_section(arguments.folder, arguments.samples, benches=benches)
         write_document(arguments.document, arguments.section, lines)
     except CrossingsError as error:
         print(f"crossings: {error}", file=sys.stderr)

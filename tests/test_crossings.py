@@ -318,6 +318,35 @@ def test_mismatch_statistics(tmp_path):
     assert section(document, "crossings").endswith("Not run.")
 
 
+def test_mismatch_of_one_bench_lists_the_other_as_not_run(tmp_path):
+    folder = tmp_path / "mismatch"
+    rows = [row for row in sample_values(3) if row[0] != "code_step_mismatch"]
+    write_mismatch(folder, rows, 3)
+    document = tmp_path / "crossings.rst"
+    result = generate("mismatch", folder, document, "--samples", "3", "--benches", "psrr")
+    assert result.returncode == 0, result.stderr
+    assert mismatch_row(document, "psrr.psrr_db", MAIN_CORNERS[1])[5] == "43"
+    step = mismatch_row(document, "tune.step_max_pct", MAIN_CORNERS[0])
+    assert step[2:5] == ["0", "of", "3"] and step[-2:] == ["not", "run"]
+    assert "left out the tune bench" in section(document, "mismatch")
+
+
+def test_mismatch_of_one_bench_still_needs_its_samples(tmp_path):
+    folder = tmp_path / "mismatch"
+    rows = [row for row in sample_values(3) if row[0] == "code_step_mismatch"]
+    write_mismatch(folder, rows, 3)
+    result = generate("mismatch", folder, tmp_path / "crossings.rst", "--samples", "3", "--benches", "psrr")
+    assert result.returncode != 0
+
+
+def test_mismatch_of_an_unknown_bench_fails(tmp_path):
+    folder = tmp_path / "mismatch"
+    write_mismatch(folder, sample_values(3), 3)
+    result = generate("mismatch", folder, tmp_path / "crossings.rst", "--samples", "3", "--benches", "thd")
+    assert result.returncode != 0
+    assert "mismatch benches" in result.stderr
+
+
 def test_mismatch_missing_sample_fails(tmp_path):
     folder = tmp_path / "mismatch"
     dropped = ("code_step_mismatch", f"{MAIN_CORNERS[1]} sample 2")
