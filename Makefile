@@ -43,6 +43,16 @@ rules: $(VENV)/ready gds
 layout_png: gds
 	$(KLAYOUT) -r layout/picture.py
 
+# MODEL
+# The Verilog-A model compiled for ngspice's OSDI interface
+.PHONY: model
+
+model: build/model/icefall_step.osdi
+
+build/model/icefall_step.osdi: model/icefall_step.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # TESTS
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 icefall-step gm_cell transconductance per leg current
 * The outputs are held at vcm, the inputs are driven about vcm, and the bias
-* pin takes a bank leg's current. gm is d(I(outp) - I(outn))/dVid at Vid = 0.
+* pin takes a bank leg's current. gm is d(I(outp) - I(outn))/dVid at Vid = 0,
+* and each tail carries half of I(outp) + I(outn) there.
 
 .include spice/gm_cell.spice
 xdut vdd inp inn outp outn bias gm_cell
@@ -24,6 +25,9 @@ foreach picoamps 180 1000 2600
   let zero = length(gm) / 2 - 0.5
   let ratio = gm[zero] / ($picoamps * 1e-12)
   echo "gm_per_leg_current_{$picoamps}pa = $&ratio"
+  let tails = (i(voutp) + i(voutn)) / 2
+  let tail_ratio = tails[zero] / ($picoamps * 1e-12)
+  echo "tail_per_leg_current_{$picoamps}pa = $&tail_ratio"
 end
 .endc
 .end

@@ -88,6 +88,61 @@ doc/response.png is written by `make plots` from the main job.
 The cutoff scales with (22 + code)/30. The code is chosen once per die at 27 C
 and 1.2 V and then held.
 
+## Model
+
+model/icefall_step.va is a Verilog-A model of the filter core, for records too
+long for the transistors such as THD against amplitude. It is written as the
+circuit's equations. Each of the three integrators sums tanh-doublet stages into
+its node capacitance and output conductance on each side. A stage is two pairs of
+width ratio m = 5 with tail current I_B and slope factor n, whose differential
+output current is
+
+    I_out = I_B [tanh((x - ln m)/2) + tanh((x + ln m)/2)],   x = Vid / (n UT)
+
+so its gm at rest is 4m/(1 + m)² I_B/(n UT). The stages are wired in IFLF form
+with the input distribution exactly as in the top level, and INT3's third stage
+is off. The model has the pins inp, inn, outp, outn, vcm and vss, and no bias
+block or code pins.
+
+`make model` compiles it with OpenVAF into build/model/icefall_step.osdi. The model
+bench (`signoff sim signoff/icefall_step.toml model --corner typical`, the command
+python3 -m icefall.model) compiles it again into its own run folder, takes every
+parameter from block simulations at the same corner, writes them there as
+model_parameters.spice and compares the model with the transistors:
+
+| Parameter | Block bench | How |
+|---|---|---|
+| I_B of each stage | benches/integrator.sp | The bias bank's leg current into the stage's own mirror diode, times the gm_cell's tail-to-leg ratio |
+| n of each stage | benches/gm_cell.sp | gm per leg current and tail per leg current at the stage's own leg current, n = 4m/(1 + m)² I_tail/(UT gm) |
+| Node capacitance | benches/capacitance.sp | Per side in the whole filter, less the testbench's 1 pF load on node 1, which the model deck adds again |
+| Output conductance | benches/integrator.sp | Real part of each output's admittance per side at 1 Hz, with the three integrators' inputs on vcm |
+
+Every bench runs at code 8. The transistor side of the comparison is the response
+bench, which runs untrimmed at the nominal code, and using the trimmed code would
+need the transistor trim search inside the model bench. The model deck
+(benches/model.sp) puts the model into the testbench's surroundings, with 10 kOhm
+per input side and 1 pF per output.
+
+The bench prints error_db, the largest magnitude difference from 10 Hz to 1 kHz
+against benches/response.sp at the same corner, and the model's cutoff fc_hz,
+which at code 8 is also fc_untrimmed_hz. These runs were made with
+`signoff sim ... model -j 1` on the extracted integrator and the bias schematic:
+
+| Corner | Run | error_db | Model fc_hz | Transistor fc | Row model (at most 1 dB) |
+|---|---|---|---|---|---|
+| typical | /tmp/model_work/runs/typical2 | 0.033 | 106.78 Hz | 106.27 Hz | met |
+| slow_cold | /tmp/model_work/runs/slow_cold1 | 0.018 | 96.28 Hz | 96.24 Hz | met |
+| fast_hot | /tmp/model_work/runs/fast_hot1 | 0.079 | 120.45 Hz | 119.42 Hz | met |
+
+Our own row model_cutoff holds the model's untrimmed cutoff to 102 to 114 Hz at
+typical, so that the model follows a circuit fault. With
+tests/faults/short_int3_leg.patch applied to a copy of the project, the model's
+cutoff moved from 106.78 to 83.33 Hz at typical, with the transistors at 82.86 Hz
+and error_db at 0.032 (run /tmp/model_work/runs/fault_typical), and the row
+failed. The shortened leg showed in the model as INT3's second-stage tail
+falling from 0.508 to 0.462 nA. The fault's entry in the sign-off configuration
+repeats this in every sign-off run.
+
 ## Use
 
 Two commands do all the set-up on a new machine. Both install the Python
