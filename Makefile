@@ -117,8 +117,33 @@ pins: $(VENV)/ready
 	rm -rf build/pins
 	$(TOOLS) signoff sim $(PINS_CONFIG) $(PINS_BENCHES) --corner $(MAIN_CORNERS) -j $(JOBS) \
 	  --out build/pins > build/pins.log 2>&1; echo $$? > build/pins.exit
-	mv build/pins.log build/pins.exit build/pins/
+	mv build/pins.log build/pins/sim.log
+	mv build/pins.exit build/pins/exit
 	$(STAMP) > build/pins/stamp
 	cat build/pins/stamp
 	$(PYTHON) -m icefall.pins summary build/pins > build/pins/summary.txt; status=$$?; \
 	  cat build/pins/summary.txt; test $$status = 0 && test "$$(cat build/pins/exit)" = 0
+
+# EXAMPLE
+# The plain ngspice example deck at typical, with the kit's own start-up file
+.PHONY: example
+
+example:
+	rm -rf build/example
+	mkdir -p build/example
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/example/
+	cd build/example && PDK=ihp-sg13g2 ngspice -b ../../examples/filter.sp > filter.log 2>&1
+	grep -E "^(gain_1hz_db|fc_hz) " build/example/filter.log
+
+# DATASHEET PLOTS
+# The trimmed response and the input noise density at the three corners, from the trim
+# and noise benches of the filter's configuration
+.PHONY: datasheet_plots
+
+datasheet_plots: $(VENV)/ready
+	rm -rf build/plots
+	$(TOOLS) signoff sim $(CONFIG) trim noise --corner $(MAIN_CORNERS) -j $(JOBS) --out build/plots
+	$(STAMP) > build/plots/stamp
+	cat build/plots/stamp
+	$(PYTHON) -m icefall.plot trimmed build/plots doc/response_corners.png
+	$(PYTHON) -m icefall.plot noise build/plots doc/noise_corners.png

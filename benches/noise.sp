@@ -11,5 +11,8 @@ optran 0 0 0 10u 20m 0
 noise v(outp,outn) vdrive dec 20 0.5 100
 let vn_uvrms = inoise_total * 1e6
 echo "vn_uvrms = $&vn_uvrms"
+
+* Density for the datasheet plot
+wrdata noise.dat noise1.inoise_spectrum
 .endc
 .end
