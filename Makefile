@@ -147,3 +147,46 @@ datasheet_plots: $(VENV)/ready
 	cat build/plots/stamp
 	$(PYTHON) -m icefall.plot trimmed build/plots doc/response_corners.png
 	$(PYTHON) -m icefall.plot noise build/plots doc/noise_corners.png
+
+# RECORDS
+# Long records on the Verilog-A model, outside CI. Each target writes its own section of
+# doc/records.rst and its plot in doc/, from runs kept under build/records.
+RECORDS_CONFIG := crossings/icefall_step_records.toml
+RECORDS := build/records
+RECORD := $(PYTHON) -m icefall.records_doc
+
+.PHONY: thd_sweep code_sweep wide_response
+
+# A missed row also ends signoff sim with exit status 1, so each run keeps its status
+# for the generator, which reads the figures of every run
+thd_sweep: $(VENV)/ready
+	rm -rf $(RECORDS)/thd
+	mkdir -p $(RECORDS)/thd
+	$(STAMP) > $(RECORDS)/thd/stamp
+	$(TOOLS) signoff sim $(RECORDS_CONFIG) model_thd --corner $(MAIN_CORNERS) -j $(JOBS) \
+	  --out $(RECORDS)/thd/model > $(RECORDS)/thd/model.log 2>&1; echo $$? > $(RECORDS)/thd/model.exit
+	$(TOOLS) signoff sim $(CONFIG) thd --corner $(MAIN_CORNERS) --at vin_peak=0.06,0.1 -j $(JOBS) \
+	  --out $(RECORDS)/thd/transistors > $(RECORDS)/thd/transistors.log 2>&1; echo $$? > $(RECORDS)/thd/transistors.exit
+	$(RECORD) thd_sweep $(RECORDS)/thd
+
+code_sweep: $(VENV)/ready
+	rm -rf $(RECORDS)/codes
+	mkdir -p $(RECORDS)/codes
+	$(STAMP) > $(RECORDS)/codes/stamp
+	$(TOOLS) signoff sim $(RECORDS_CONFIG) model_codes --corner $(MAIN_CORNERS) -j $(JOBS) \
+	  --out $(RECORDS)/codes/model > $(RECORDS)/codes/model.log 2>&1; echo $$? > $(RECORDS)/codes/model.exit
+	$(TOOLS) signoff sim $(CONFIG) trim tune --corner $(MAIN_CORNERS) -j $(JOBS) \
+	  --out $(RECORDS)/codes/transistors > $(RECORDS)/codes/transistors.log 2>&1; echo $$? > $(RECORDS)/codes/transistors.exit
+	$(RECORD) code_sweep $(RECORDS)/codes
+
+# The model runs at the code that the trim bench chose, so the trim runs first
+wide_response: $(VENV)/ready
+	rm -rf $(RECORDS)/wide
+	mkdir -p $(RECORDS)/wide
+	$(STAMP) > $(RECORDS)/wide/stamp
+	$(TOOLS) signoff sim $(CONFIG) trim --corner typical -j 1 \
+	  --out $(RECORDS)/wide/transistors > $(RECORDS)/wide/trim.log 2>&1; echo $$? > $(RECORDS)/wide/trim.exit
+	$(RECORD) trim_code $(RECORDS)/wide > $(RECORDS)/wide/code
+	$(TOOLS) signoff sim $(RECORDS_CONFIG) model_wide --corner typical --at code=$$(cat $(RECORDS)/wide/code) -j 1 \
+	  --out $(RECORDS)/wide/model > $(RECORDS)/wide/model.log 2>&1; echo $$? > $(RECORDS)/wide/model.exit
+	$(RECORD) wide_response $(RECORDS)/wide

@@ -62,14 +62,10 @@ itest3_n v3n vss dc 0 ac 1
 
 .control
 * The bank's servos have a dead operating point at slow_cold, so the operating
-* point comes from a 20 ms transient from zero, as in the bias block bench.
+* point comes from a 20 ms transient from zero, as in the bias block bench. The
+* AC run keeps its operating point as plot op1, so that one transient serves both.
 optran 0 0 0 10u 20m 0
-op
-set legs = ( int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3 int3_stage1 int3_stage2 )
-foreach leg $legs
-  let leg_na = i(vmeter_{$leg}) * 1e9
-  echo "{$leg}_na = $&leg_na"
-end
+option keepopinfo
 
 * CONDUCTANCE
 * The test currents of all three outputs at once, since a differential current
@@ -81,5 +77,13 @@ let conductance3_ns = 1e9 * real(2 / (v(v3p) - v(v3n)))
 echo "conductance1_ns = $&conductance1_ns"
 echo "conductance2_ns = $&conductance2_ns"
 echo "conductance3_ns = $&conductance3_ns"
+
+* LEG CURRENTS
+setplot op1
+set legs = ( int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3 int3_stage1 int3_stage2 )
+foreach leg $legs
+  let leg_na = i(vmeter_{$leg}) * 1e9
+  echo "{$leg}_na = $&leg_na"
+end
 .endc
 .end

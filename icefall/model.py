@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -107,6 +108,17 @@ def load_capacitance(text):
     return loads[0]
 
 
+def at_code(body, code):
+    """A deck on the surroundings with the code bits set, after the surroundings' own."""
+    if int(code) != code or not 0 <= code <= 15:
+        raise ModelError(f"code {code} is not a whole number from 0 to 15")
+    include = ".include benches/surroundings.spice"
+    if body.count(include) != 1:
+        raise ModelError("the deck has no single include of the surroundings")
+    bits = " ".join(f"bit{bit}={(int(code) >> bit) & 1}" for bit in range(4))
+    return body.replace(include, f"{include}\n.param {bits}", 1)
+
+
 def surroundings_code(text):
     match = CODE_BITS.search(text)
     if not match:
@@ -209,6 +221,62 @@ def compile_model(folder):
         raise ModelError(f"{folder / 'openvaf.log'}: openvaf failed")
 
 
+def bank(run, header, code=None):
+    """Leg currents and output conductances from the integrator bench, at the surroundings' code or at code."""
+    body = deck_body("integrator.sp")
+    if code is not None:
+        body = at_code(body, code)
+    simulate(run, "icefall-step integrator output conductance and stage currents", header, body)
+    figures = read_figures(run / "run.log")
+    return leg_currents(figures, run / "run.log"), conductances(figures, run / "run.log")
+
+
+def gm_cell(run, header, currents, temperature):
+    """The gm_cell bench at every leg current given, and a function from a stage's currents to its parameters."""
+    simulate(run, "icefall-step gm_cell transconductance per leg current", header,
+             gm_sweep(deck_body("gm_cell.sp"), currents))
+    figures = read_figures(run / "run.log")
+    return lambda stage_currents: stage_parameters(figures, stage_currents, temperature, run / "run.log")
+
+
+def node_capacitances(run, header, surroundings):
+    simulate(run, "icefall-step node capacitance of the three integrators", header, deck_body("capacitance.sp"))
+    return capacitances(read_figures(run / "run.log"), load_capacitance(surroundings), run / "run.log")
+
+
+def model_parameters(stages, capacitance, conductance):
+    parameters = {"ratio": WIDTH_RATIO, **stages}
+    parameters.update({f"node{node}_capacitance": capacitance[node] for node in NODES})
+    parameters.update({f"node{node}_conductance": conductance[node] for node in NODES})
+    return parameters
+
+
+def parameters_at_codes(folder, header, codes):
+    """Model parameters at each code, each from the bias bank at that code.
+
+    The integrator bench runs once a code and the gm_cell bench once at every leg current
+    of every code. The node capacitance is that of the nominal code, because the bank
+    moves only the stages' bias while the capacitors and gates make up the node.
+    """
+    folder = Path(folder)
+    temperature, _ = corner_conditions(header)
+    surroundings = SURROUNDINGS.read_text()
+    banks = {code: bank(folder / f"integrator_code{code}", header, code) for code in codes}
+    stage_currents = [current for currents, _ in banks.values() for current in currents.values()]
+    stages = gm_cell(folder / "gm_cell", header, stage_currents, temperature)
+    capacitance = node_capacitances(folder / "capacitance", header, surroundings)
+    return {code: model_parameters(stages(currents), capacitance, conductance)
+            for code, (currents, conductance) in banks.items()}
+
+
+def run_model(run, header, parameters, title, body, osdi):
+    """A model deck in its own folder, with the compiled model and the parameters beside it."""
+    run.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(osdi, run / OSDI_FILE)
+    (run / PARAMETER_FILE).write_text(model_card(parameters))
+    simulate(run, title, header, body)
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -219,28 +287,16 @@ def main():
         raise ModelError(f"the surroundings set code {code}, not the nominal {NOMINAL_CODE}")
 
     # INTEGRATORS ON THE BIAS BANK
-    run = folder / "integrator"
-    simulate(run, "icefall-step integrator output conductance and stage currents", header,
-             deck_body("integrator.sp"))
-    figures = read_figures(run / "run.log")
-    currents = leg_currents(figures, run / "run.log")
-    conductance = conductances(figures, run / "run.log")
+    currents, conductance = bank(folder / "integrator", header)
 
     # GM CELL AT EACH LEG CURRENT
-    run = folder / "gm_cell"
-    simulate(run, "icefall-step gm_cell transconductance per leg current", header,
-             gm_sweep(deck_body("gm_cell.sp"), currents.values()))
-    stages = stage_parameters(read_figures(run / "run.log"), currents, temperature, run / "run.log")
+    stages = gm_cell(folder / "gm_cell", header, currents.values(), temperature)(currents)
 
     # NODE CAPACITANCE
-    run = folder / "capacitance"
-    simulate(run, "icefall-step node capacitance of the three integrators", header, deck_body("capacitance.sp"))
-    capacitance = capacitances(read_figures(run / "run.log"), load_capacitance(surroundings), run / "run.log")
+    capacitance = node_capacitances(folder / "capacitance", header, surroundings)
 
     # MODEL
-    parameters = {"ratio": WIDTH_RATIO, **stages}
-    parameters.update({f"node{node}_capacitance": capacitance[node] for node in NODES})
-    parameters.update({f"node{node}_conductance": conductance[node] for node in NODES})
+    parameters = model_parameters(stages, capacitance, conductance)
     run = folder / "model"
     compile_model(run)
     (run / PARAMETER_FILE).write_text(model_card(parameters))

@@ -100,12 +100,17 @@ def thd(folder):
     return {"thd_pct": _measured(path, measure.thd_percent, time, value, THD_FUNDAMENTAL_HZ, periods=THD_PERIODS)}
 
 
-def tune(folder):
+def tune_cutoffs(folder):
     cutoffs = []
     for code in range(TUNE_CODES):
-        path = folder / f"tune_{code}.dat"
+        path = Path(folder) / f"tune_{code}.dat"
         freq, (level,) = read_wrdata(path)
         cutoffs.append(_measured(path, measure.cutoff_hz, freq, level))
+    return cutoffs
+
+
+def tune(folder):
+    cutoffs = tune_cutoffs(folder)
     figures = _measured(folder, measure.tune_figures, cutoffs)
     figures["fc_code8_hz"] = cutoffs[8]
     return figures
