@@ -95,11 +95,11 @@ def noise(runs, output):
         if np.any(density <= 0):
             raise post.PostError(f"{folder / 'noise.dat'}: density not positive")
         figures[f"vn_{corner}_uvrms"] = total
-        axes.loglog(freq, 1e9 * density, color=COLOURS[corner],
+        axes.loglog(freq, 1e6 * density, color=COLOURS[corner],
                     label=f"{corner}, {total:.1f} uVrms from 0.5 to 100 Hz")
     axes.set_xlim(freq[0], freq[-1])
     axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise density (nV/rtHz)")
+    axes.set_ylabel("input noise density (uV/rtHz)")
     axes.set_title("icefall-step input-referred noise, .noise on transistors")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right")

@@ -1,0 +1,511 @@
+icefall-step datasheet
+======================
+
+icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
+EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It runs from
+the chip's 1.2 V logic rail, is trimmed by a 4-bit code to a 100 Hz cutoff and falls
+at -28.0 to -29.7 dB/dec from 100 Hz to 1 kHz. It draws 45.6 nW at typical,
+including its CMFB loops and mirror bank but not the reference current.
+
+The filter is fully differential. Its three OTA-C integrators each hold their output
+common mode at vcm with their own CMFB loop, so ripple on the shared rail reaches
+the differential output only through mismatch. The IP holds no synthesised logic.
+The code pins drive the bias block's current steering through four inverters drawn
+as transistors, and the chip's own register holds the code, so the IP has no logic
+bench, no logic flow and no logic fault.
+
+This datasheet is not finished. The Verilog-A model's figures from a whole sign-off
+run and the plots made with the model are not made yet, and their places below say
+so.
+
+Block diagram
+-------------
+
+::
+
+   inp, inn --+--------------+--------------+
+              | G0           | G1           | G2
+              v              v              v
+           [INT3] --V3'--> [INT2] --V2--> [INT1] --+--> outp, outn
+              ^              ^              ^      |
+              +--------------+--------------+------+   -Vout into every integrator
+
+   iref, code0..3 --> [bias: steering DAC, mirror bank with follower servos]
+                          |
+                          +--> one current per input stage and CMFB
+   vcm --> the CMFB of each integrator
+
+Each integrator is a tanh-doublet transconductor of three input stages with PMOS
+pairs of width ratio 5, NMOS loads under a differential-difference-pair CMFB, and
+two 20 pF MIM capacitors. The three integrators realise the second-order
+continued-fraction approximation of s^0.5 in inverse-follow-the-leader-feedback
+form with input distribution (I. E. Sacu and M. Alci, "Low-power OTA-C Based
+Tuneable Fractional Order Filters", 2018, section 2.1). The bias block scales
+Iref by (22 + code)/30 and copies it to every stage.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V, shared with the chip's logic
+   * - vss
+     - supply
+     - Ground and substrate
+   * - inp, inn
+     - input
+     - Differential input at a common mode of vcm, 60 mV peak differential full
+       scale
+   * - outp, outn
+     - output
+     - Differential output at vcm, high impedance, for a gate load of at most
+       1 pF a side and no resistance
+   * - vcm
+     - input
+     - Common-mode reference, 0.55 V, gate input only
+   * - iref
+     - input
+     - PTAT reference current, 2 nA at 27 C, sourced into the pin from the
+       reference's own supply, with at most 100 fF on the pin
+   * - code0 to code3
+     - input
+     - Cutoff code at CMOS levels of vdd, code3 the MSB. Code 8 is nominal
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - 0 to 70 C
+   * - Source
+     - 10 kOhm on each input
+   * - Load
+     - 1 pF on each output
+   * - vcm
+     - 0.55 V
+   * - Reference
+     - 2 nA at 27 C, proportional to absolute temperature
+   * - Code
+     - Chosen once at 27 C and 1.2 V, then held
+
+Every figure below assumes these conditions. The three corners are typical (tt,
+1.20 V, 27 C, typical passives), slow_cold (ss, 1.08 V, 0 C, wcs passives with MIM
+capacitance 10% high) and fast_hot (ff, 1.32 V, 70 C, bcs passives with MIM
+capacitance 10% low).
+
+Pin characteristics
+-------------------
+
+The pins benches (crossings/icefall_step_pins.toml, ``make pins``) measure what a user
+needs at each pin. They are records outside CI, not sign-off rows. The figures below
+come from ``make pins`` on commit 46a0759 (25 December 2026, 08:54 UTC, signoff 1.6c), on the
+extracted integrators and the bias schematic, with the 10 kOhm source and 1 pF load
+of every other figure. Minimum and maximum are over the three corners, with the
+corner named, and typical is the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+   * - iref
+     - Pin voltage at code 8, at rest
+     - 0.387 V (fast_hot)
+     - 0.648 V
+     - 0.867 V (slow_cold)
+   * - vcm
+     - Range swept, over which the next two rows hold
+     - 0.50 V
+     - 0.55 V
+     - 0.60 V
+   * - vcm
+     - Cutoff shift over that range, against vcm = 0.55 V
+     - -0.28% (fast_hot)
+     - -0.22%
+     - +0.92% (slow_cold)
+   * - vcm
+     - Output common mode minus vcm over that range
+     - 1.4 mV (slow_cold)
+     - 4.5 mV
+     - 10.2 mV (fast_hot)
+   * - inp, inn
+     - Lower end of the input common-mode range
+     - 0.314 V (slow_cold)
+     - 0.349 V
+     - 0.446 V (fast_hot)
+   * - inp, inn
+     - Upper end of the input common-mode range
+     - 0.697 V (slow_cold)
+     - 0.751 V
+     - 0.751 V (fast_hot)
+   * - outp, outn
+     - Output common mode minus vcm, vcm = 0.55 V
+     - 1.2 mV (slow_cold)
+     - 4.3 mV
+     - 9.9 mV (fast_hot)
+   * - outp, outn
+     - Swing, peak differential output at 2% THD at 30 Hz
+     - 75.9 mV (slow_cold)
+     - 83.4 mV
+     - 96.9 mV (fast_hot)
+   * - code0 to code3
+     - Switching threshold, pin falling
+     - 0.578 V, 0.54 vdd (slow_cold)
+     - 0.717 V, 0.60 vdd
+     - 0.884 V, 0.67 vdd (fast_hot)
+   * - code0 to code3
+     - Switching threshold, pin rising
+     - 0.586 V, 0.54 vdd (slow_cold)
+     - 0.727 V, 0.61 vdd
+     - 0.896 V, 0.68 vdd (fast_hot)
+   * - code0 to code3
+     - Largest differential output step when the code changes while running, 10 mV input
+     - 0.056 mV (slow_cold)
+     - 0.060 mV
+     - 0.079 mV (fast_hot)
+   * - code0 to code3
+     - Largest output common-mode step when the code changes while running
+     - 3.0 mV (slow_cold)
+     - 3.2 mV
+     - 3.7 mV (fast_hot)
+
+
+Over all three corners the input common mode may therefore lie from 0.446 to
+0.697 V, that is from 104 mV under to 147 mV over vcm. The code may change while
+the filter runs. The cutoff moves to its new value, while the differential output
+moves by less than 0.1 mV and the output common mode by at most 3.7 mV. The benches
+work as follows.
+
+- iref and output common mode. The filter rests at code 8 for 10 ms after its
+  operating point, and the figures are means over the second 5 ms.
+- Swing. A 30 Hz sine steps from 60 to 180 mV peak differential input in 20 mV
+  steps, two periods each, and the THD and the fundamental of the second period are
+  measured. The 2% point lies between two steps by linear interpolation, so the
+  swing is set by distortion, not by clipping. The input at that point is 82.6 mV
+  at slow_cold, 90.3 mV at typical and 104.7 mV at fast_hot.
+- Input common-mode range. The input common mode steps from 300 mV under vcm to
+  300 mV over it in 50 mV steps, with vcm at 0.55 V, and each step runs an AC
+  analysis. Each end lies where the cutoff first moves by 1% or the 10 Hz gain by
+  0.1 dB from their values at vcm, by linear interpolation between steps. The lower
+  end is set by the cutoff and the upper end by the 10 Hz gain at every corner.
+- vcm tolerance. vcm steps from 0.50 to 0.60 V in 25 mV steps with the input common
+  mode on vcm. The 10 Hz gain moved by at most 0.031 dB, and the CMFB loops held
+  the output common mode within 10.2 mV of vcm.
+- Code thresholds. code3 falls from vdd to vss over 100 ms with the other code pins
+  at vss (code 8 to code 0) and rises again over 100 ms. The threshold is the pin
+  voltage at which the master current of the bias bank is half way between its
+  code 8 and code 0 values (1.94 and 1.41 nA at typical). Only code3 is swept,
+  because the four code pins drive identical inverters and steering switches.
+  Drive them at full CMOS levels.
+- Code change while running. With a 10 mV differential input held, the code steps
+  from 8 to 9, 9 to 0, 0 to 15 and 15 to 8, each pin moving in 10 us. The table
+  gives the largest departure of each output from its final value over the four
+  steps, which was the step from 0 to 15 at every corner.
+  The differential output never left a 0.5 mV band around its final value. The
+  output common mode came back within 0.5 mV in at most 1.9 ms, and the 8 to 9 step
+  moved it by at most 0.22 mV.
+
+Results
+-------
+
+The table is copied from spec/table.md of the last whole sign-off run, made on
+25 December 2026 on commit 4c0b26c with signoff 1.6c
+(``signoff run signoff/icefall_step.toml``). Its verdict was SIGNOFF OPEN. In every
+transistor row the three integrators ran as extracted by Magic from the drawn
+layout and the bias block, which is not drawn, as its schematic, so signoff labels
+the figures "on the schematic". The Netlist column says which netlist each figure
+comes from. Worst is the worst value over the three corners and, where a row draws
+mismatch samples, over its samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Row
+     - Limit
+     - Worst
+     - Where
+     - Status
+     - Netlist
+   * - cutoff
+     - -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held
+     - at least 95, at most 105 Hz
+     - 104.2 Hz
+     - fast_hot
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - slope
+     - least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed
+     - at least -30.3, at most -24.3 dB/dec
+     - -29.65 dB/dec
+     - slow_cold
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - function_typical
+     - -3 dB cutoff at the nominal code, untrimmed
+     - at least 102, at most 114 Hz
+     - 106.27 Hz
+     - typical
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - passband
+     - differential gain at 10 Hz, untrimmed
+     - at least -1, at most 1 dB
+     - -0.20327 dB
+     - fast_hot
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - psrr
+     - supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch
+     - at least 40 dB
+     - 53.355 dB
+     - slow_cold sample 19
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - psrr_stretch
+     - stretch goal for the supply rejection
+     - at least 55 dB
+     - 53.355 dB
+     - slow_cold sample 19
+     - missed on the schematic (stretch)
+     - extracted integrators, bias schematic
+   * - thd
+     - THD at 30 Hz and 60 mV peak differential
+     - at most 2 %
+     - 0.42496 %
+     - fast_hot vin_peak=0.06
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - thd_stretch
+     - THD at 30 Hz and 100 mV peak differential
+     - at most 2 %
+     - 4.1694 %
+     - slow_cold vin_peak=0.1
+     - missed on the schematic (stretch)
+     - extracted integrators, bias schematic
+   * - noise
+     - input-referred noise from 0.5 to 100 Hz, from .noise
+     - at most 100 uVrms
+     - 60.444 uVrms
+     - fast_hot
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - power
+     - mean supply power from a transient, CMFB and mirror bank included, reference current excluded
+     - at most 150 nW
+     - 45.554 nW
+     - typical
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - code_range_low
+     - cutoff at code 0 against the nominal code
+     - at most -20 %
+     - -24.807 %
+     - fast_hot
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - code_range_high
+     - cutoff at code 15 against the nominal code
+     - at least 20 %
+     - 22.596 %
+     - fast_hot
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - code_step
+     - largest cutoff step between neighbouring codes, as a share of the nominal cutoff
+     - at most 4.5 %
+     - 4.1525 %
+     - slow_cold
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - code_step_mismatch
+     - largest cutoff step between neighbouring codes over mismatch
+     - at most 4.5 %
+     - 3.8911 %
+     - typical sample 5
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - cmfb_stability
+     - worst phase margin of the three CMFB loops
+     - at least 45 deg
+     - 72.873 deg
+     - typical
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - startup
+     - time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values
+     - at most 100 ms
+     - 12.364 ms
+     - slow_cold
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - model
+     - largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz
+     - at most 1 dB
+     - none
+     - none
+     - not measured
+     - not measured
+   * - headroom
+     - smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest
+     - at least 0 mV
+     - -149.8 mV
+     - fast_hot
+     - missed on the schematic
+     - extracted integrators, bias schematic
+   * - psrr_goal
+     - supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch
+     - at least 46 dB
+     - 53.355 dB
+     - slow_cold sample 19
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - servo_stability
+     - worst phase margin of the two bias follower servo loops at codes 0, 8 and 15
+     - at least 45 deg
+     - 46.566 deg
+     - typical
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - iref_loss
+     - supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code
+     - at most 33.3 %
+     - 72.485 %
+     - fast_hot
+     - missed on the schematic
+     - extracted integrators, bias schematic
+
+Open rows
+---------
+
+Each row below stands in signoff/pending with its reason, and no release is cut
+while one does. The model row is not among them. Its bench was added after the last
+whole run, which therefore did not measure it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure in the last whole run
+     - Reason
+   * - headroom (our own row)
+     - -149.8 mV at fast_hot, extracted integrators and bias schematic
+     - The master's cascode in the bias block runs in triode at fast_hot. The row
+       is met at slow_cold with 2.6 mV and at typical with 0.2 mV. Four attempts
+       are recorded in the design log, under Headroom.
+   * - iref_loss (our own row)
+     - 72.5% at fast_hot, extracted integrators and bias schematic
+     - With Iref cut, the master's gate line stays one follower Vgs under the
+       master's drain, so the bank's Vgs moves only from -49 to -59 mV and the
+       bank keeps most of its current. Three attempts are recorded in the design
+       log, under Reference loss at fast_hot.
+   * - datasheet
+     - none
+     - This datasheet is finished only with the model's figures and the plots
+       made with the model.
+
+Plots
+-----
+
+Response after trim
+~~~~~~~~~~~~~~~~~~~
+
+.. image:: response_corners.png
+   :width: 480
+
+The trim bench at each corner, with the code that its search at 27 C and 1.2 V
+chose, on the extracted integrators and the bias schematic. The grey band is the
+95 to 105 Hz window of row cutoff. ``make datasheet_plots`` writes the plot from its
+own run of the trim and noise benches (``signoff sim signoff/icefall_step.toml trim
+noise``), made on 25 December 2026 at 08:41 UTC on commit 46a0759 with signoff 1.6c.
+That run chose the same codes and gave the same cutoffs as the last whole run
+(98.9, 96.2 and 104.2 Hz).
+
+Input noise density
+~~~~~~~~~~~~~~~~~~~
+
+.. image:: noise_corners.png
+   :width: 480
+
+Input-referred noise density from ``.noise`` at code 8, on the extracted
+integrators and the bias schematic, from the same run of ``make datasheet_plots``.
+The legend gives each corner's integrated noise as the noise bench printed it, the
+same figures as row noise in the last whole run.
+
+Integrator layout
+~~~~~~~~~~~~~~~~~
+
+.. image:: integrator_layout.png
+   :width: 480
+
+One integrator (three gm_cell input stages, the CMFB and two 20 pF MIM arrays),
+drawn by layout/integrator.py from the kit's PCells. The same cell serves all three
+integrators. ``make layout_png`` draws the picture from the GDS. Its configuration
+(``signoff run signoff/integrator.toml``) passed DRC, LVS and extraction with the
+verdict SIGNOFF PASS.
+
+THD against amplitude
+~~~~~~~~~~~~~~~~~~~~~
+
+Not yet made. This plot will run on the Verilog-A model. Until then, the pins
+benches give the THD at 30 Hz at seven input amplitudes on the transistors (see
+Pin characteristics).
+
+Cutoff against code
+~~~~~~~~~~~~~~~~~~~
+
+Not yet made. This plot will run on the Verilog-A model. The tune bench's rows
+(code_range_low, code_range_high and code_step) give the range and the largest step
+on the transistors.
+
+Model
+-----
+
+Not yet made. The model of the three integrators and its bench are described in
+the README, under Model. Its agreement with the transistors (row model) has no
+figure from a whole sign-off run yet. The model's parameters at each corner, that
+figure and the plots above that the model makes will go here.
+
+Using the filter
+----------------
+
+The top level is one subcircuit::
+
+   .subckt icefall_step vdd vss inp inn outp outn vcm iref code0 code1 code2 code3
+
+A deck loads the kit's cornerMOSlv.lib and cornerCAP.lib at its corner and then
+includes spice/gm_cell.spice, spice/cmfb.spice, spice/integrator.spice,
+spice/bias.spice and spice/icefall_step.spice, in that order. examples/filter.sp
+is a complete plain ngspice deck at typical, and ``make example`` runs it and prints
+the cutoff. Two lines of that deck matter in every simulation of the filter. The
+``.nodeset`` hint on the integrator outputs and the ``optran`` line keep the
+operating point off a dead state of the CMFB loops, which ngspice finds at
+slow_cold without them. symbol/icefall_step.sym is the xschem symbol, with the
+subcircuit's pins in the same order.
+
+Choosing the code
+~~~~~~~~~~~~~~~~~
+
+The cutoff scales with (22 + code)/30. Code 8 is nominal, each step moves the
+cutoff by about 3.3% of nominal, and codes 0 and 15 move it by -24.8% to -27.6%
+and +22.6% to +24.3% over the corners (rows code_range_low and code_range_high).
+We choose the code once per die at 27 C and 1.2 V, as the code whose measured
+-3 dB cutoff lies nearest to 100 Hz, and then hold it. icefall/trim.py does the
+same on the transistors in the trim bench. The last whole run chose code 6 at
+typical, 8 at slow_cold and 4 at fast_hot, and the cutoff then held 98.9, 96.2
+and 104.2 Hz at the three corners.

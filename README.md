@@ -1,13 +1,23 @@
 # icefall-step
 
 icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
-EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It cuts off at
-100 Hz after a 4-bit trim and falls at an asymptotic -30 dB/dec, from the chip's
-1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C), at about 46 nW. The trimmed
-cutoff stays within 95 to 105 Hz at the three corners, with 0.8 Hz to spare at
-the fast, hot corner (see Results). The filter is fully differential, and each of its three integrators holds its output common mode
-with its own CMFB loop, so ripple on the shared rail reaches the differential
-output only through mismatch.
+EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It runs from
+the chip's 1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C) and is trimmed by a 4-bit
+code to a 100 Hz cutoff. In the last whole sign-off run at the typical, slow_cold
+and fast_hot corners, the trimmed cutoff stayed within 96.2 to 104.2 Hz against
+95 to 105 Hz, the slope from 100 Hz to 1 kHz was -28.0 to -29.7 dB/dec, the THD at
+60 mV peak was at most 0.42%, the input noise at most 60.4 uVrms and the power
+45.6 nW at typical. Every binding row of the specification that the run measured
+was met. The model row was not measured, the two stretch rows (55 dB of supply
+rejection and 2% THD at 100 mV) were missed, and two rows of our own (headroom and
+reference loss) are open (see Results).
+
+The filter is fully differential, and each of its three integrators holds its
+output common mode with its own CMFB loop, so ripple on the shared rail reaches the
+differential output only through mismatch. The IP holds no synthesised logic. The
+code pins drive the bias block's current steering through four inverters drawn as
+transistors in spice/bias.spice, and the chip's own register holds the code, so the
+IP has no logic bench, no logic flow and no logic fault.
 
 The order-1.5 step low-pass c1/(s^0.5 (s + c2) + c3) takes the second-order
 continued-fraction approximation of s^0.5 and is realised as three OTA-C
@@ -38,31 +48,32 @@ The table is copied from spec/table.md of the whole sign-off run of 25 December
 slow_cold and fast_hot corners. The three integrators ran as extracted by Magic
 from build/gds/integrator.gds, and the bias block, which is not drawn, as its
 schematic, so signoff labels each figure "on the schematic". Its verdict was
-SIGNOFF OPEN. The unmet rows stand in signoff/pending with their reasons.
+SIGNOFF OPEN. The Name column is the row's name in the sign-off configuration and
+in signoff/pending, where the unmet rows stand with their reasons.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 104.2 | Hz | fast_hot | 96.235 | 104.2 | met on the schematic |
-| least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.65 | dB/dec | slow_cold | -29.65 | -28.026 | met on the schematic |
-| -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 106.27 | Hz | typical | 106.27 | 106.27 | met on the schematic |
-| differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.20327 | dB | fast_hot | -0.20327 | -0.092563 | met on the schematic |
-| supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | met on the schematic |
-| stretch goal for the supply rejection | at least 55 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | missed on the schematic (stretch) |
-| THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42496 | % | fast_hot vin_peak=0.06 | 0.39749 | 0.42496 | met on the schematic |
-| THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1694 | % | slow_cold vin_peak=0.1 | 1.573 | 4.1694 | missed on the schematic (stretch) |
-| input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.444 | uVrms | fast_hot | 53.688 | 60.444 | met on the schematic |
-| mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 45.554 | nW | typical | 45.554 | 45.554 | met on the schematic |
-| cutoff at code 0 against the nominal code | at most -20 | -24.807 | % | fast_hot | -27.567 | -24.807 | met on the schematic |
-| cutoff at code 15 against the nominal code | at least 20 | 22.596 | % | fast_hot | 22.596 | 24.282 | met on the schematic |
-| largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 4.1525 | % | slow_cold | 3.3074 | 4.1525 | met on the schematic |
-| largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8911 | % | typical sample 5 | 3.5166 | 3.8911 | met on the schematic |
-| worst phase margin of the three CMFB loops | at least 45 | 72.873 | deg | typical | 72.873 | 75.237 | met on the schematic |
-| time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 12.364 | ms | slow_cold | 2.9956 | 12.364 | met on the schematic |
-| largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 |  | dB |  |  |  | not measured |
-| smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest | at least 0 | -149.8 | mV | fast_hot | -149.8 | 2.551 | missed on the schematic |
-| supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | met on the schematic |
-| worst phase margin of the two bias follower servo loops at codes 0, 8 and 15 | at least 45 | 46.566 | deg | typical | 46.566 | 54.587 | met on the schematic |
-| supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 72.485 | % | fast_hot | 0.56389 | 72.485 | missed on the schematic |
+| Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|---|
+| cutoff | -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 104.2 | Hz | fast_hot | 96.235 | 104.2 | met on the schematic |
+| slope | least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.65 | dB/dec | slow_cold | -29.65 | -28.026 | met on the schematic |
+| function_typical | -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 106.27 | Hz | typical | 106.27 | 106.27 | met on the schematic |
+| passband | differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.20327 | dB | fast_hot | -0.20327 | -0.092563 | met on the schematic |
+| psrr | supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | met on the schematic |
+| psrr_stretch | stretch goal for the supply rejection | at least 55 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | missed on the schematic (stretch) |
+| thd | THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42496 | % | fast_hot vin_peak=0.06 | 0.39749 | 0.42496 | met on the schematic |
+| thd_stretch | THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1694 | % | slow_cold vin_peak=0.1 | 1.573 | 4.1694 | missed on the schematic (stretch) |
+| noise | input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.444 | uVrms | fast_hot | 53.688 | 60.444 | met on the schematic |
+| power | mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 45.554 | nW | typical | 45.554 | 45.554 | met on the schematic |
+| code_range_low | cutoff at code 0 against the nominal code | at most -20 | -24.807 | % | fast_hot | -27.567 | -24.807 | met on the schematic |
+| code_range_high | cutoff at code 15 against the nominal code | at least 20 | 22.596 | % | fast_hot | 22.596 | 24.282 | met on the schematic |
+| code_step | largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 4.1525 | % | slow_cold | 3.3074 | 4.1525 | met on the schematic |
+| code_step_mismatch | largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8911 | % | typical sample 5 | 3.5166 | 3.8911 | met on the schematic |
+| cmfb_stability | worst phase margin of the three CMFB loops | at least 45 | 72.873 | deg | typical | 72.873 | 75.237 | met on the schematic |
+| startup | time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 12.364 | ms | slow_cold | 2.9956 | 12.364 | met on the schematic |
+| model | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 |  | dB |  |  |  | not measured |
+| headroom | smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest | at least 0 | -149.8 | mV | fast_hot | -149.8 | 2.551 | missed on the schematic |
+| psrr_goal | supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | met on the schematic |
+| servo_stability | worst phase margin of the two bias follower servo loops at codes 0, 8 and 15 | at least 45 | 46.566 | deg | typical | 46.566 | 54.587 | met on the schematic |
+| iref_loss | supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 72.485 | % | fast_hot | 0.56389 | 72.485 | missed on the schematic |
 
 The integrator's own configuration (`signoff run signoff/integrator.toml`) passed
 DRC, LVS and extraction, with a CMFB phase margin of 71 to 75 deg on the extracted
@@ -79,14 +90,123 @@ doc/response.png is written by `make plots` from the main job.
 |---|---|---|
 | vdd | supply | 1.08 to 1.32 V, shared with the chip's logic |
 | vss | supply | Ground and substrate |
-| inp, inn | input | Differential input at a common mode of vcm, 60 mV peak differential full scale |
+| inp, inn | input | Differential input at a common mode of vcm, 60 mV peak differential full scale, from a source of 10 kOhm a side |
 | outp, outn | output | Differential output at vcm, high impedance, for a gate load of at most 1 pF a side |
 | vcm | input | Common-mode reference, 0.55 V, gate input only |
 | iref | input | PTAT reference current, 2 nA at 27 C, sourced into the pin from the reference's own supply. Every figure assumes at most 100 fF on the pin |
 | code0 to code3 | input | Cutoff code at CMOS levels of vdd, code3 the MSB. Code 8 is nominal |
 
-The cutoff scales with (22 + code)/30. The code is chosen once per die at 27 C
-and 1.2 V and then held.
+Every figure in this file and in the datasheet assumes a 10 kOhm source resistance
+on each input and a 1 pF load on each output, as in benches/surroundings.spice.
+
+## Corners
+
+| Corner | Process | vdd | Temperature | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| typical | tt | 1.20 V | 27 C | typ |
+| slow_cold | ss | 1.08 V | 0 C | wcs (MIM capacitance +10%) |
+| fast_hot | ff | 1.32 V | 70 C | bcs (MIM capacitance -10%) |
+
+## Pins
+
+The pins benches (crossings/icefall_step_pins.toml, `make pins`) measure what a user
+needs at each pin. They are records outside CI, not sign-off rows. The figures below
+come from `make pins` on commit 46a0759 (25 December 2026, 08:54 UTC, signoff 1.6c), on the
+extracted integrators and the bias schematic, with the 10 kOhm source and 1 pF load
+of every other figure. Minimum and maximum are over the three corners, with the
+corner named, and typical is the typical corner.
+
+| Pin | Quantity | Minimum | Typical | Maximum |
+|---|---|---|---|---|
+| iref | Pin voltage at code 8, at rest | 0.387 V (fast_hot) | 0.648 V | 0.867 V (slow_cold) |
+| vcm | Range swept, over which the next two rows hold | 0.50 V | 0.55 V | 0.60 V |
+| vcm | Cutoff shift over that range, against vcm = 0.55 V | -0.28% (fast_hot) | -0.22% | +0.92% (slow_cold) |
+| vcm | Output common mode minus vcm over that range | 1.4 mV (slow_cold) | 4.5 mV | 10.2 mV (fast_hot) |
+| inp, inn | Lower end of the input common-mode range | 0.314 V (slow_cold) | 0.349 V | 0.446 V (fast_hot) |
+| inp, inn | Upper end of the input common-mode range | 0.697 V (slow_cold) | 0.751 V | 0.751 V (fast_hot) |
+| outp, outn | Output common mode minus vcm, vcm = 0.55 V | 1.2 mV (slow_cold) | 4.3 mV | 9.9 mV (fast_hot) |
+| outp, outn | Swing, peak differential output at 2% THD at 30 Hz | 75.9 mV (slow_cold) | 83.4 mV | 96.9 mV (fast_hot) |
+| code0 to code3 | Switching threshold, pin falling | 0.578 V, 0.54 vdd (slow_cold) | 0.717 V, 0.60 vdd | 0.884 V, 0.67 vdd (fast_hot) |
+| code0 to code3 | Switching threshold, pin rising | 0.586 V, 0.54 vdd (slow_cold) | 0.727 V, 0.61 vdd | 0.896 V, 0.68 vdd (fast_hot) |
+| code0 to code3 | Largest differential output step when the code changes while running, 10 mV input | 0.056 mV (slow_cold) | 0.060 mV | 0.079 mV (fast_hot) |
+| code0 to code3 | Largest output common-mode step when the code changes while running | 3.0 mV (slow_cold) | 3.2 mV | 3.7 mV (fast_hot) |
+
+Over all three corners the input common mode may therefore lie from 0.446 to
+0.697 V, that is from 104 mV under to 147 mV over vcm. The code may change while
+the filter runs. The cutoff moves to its new value, while the differential output
+moves by less than 0.1 mV and the output common mode by at most 3.7 mV. The benches
+work as follows.
+
+- iref and output common mode. The filter rests at code 8 for 10 ms after its
+  operating point, and the figures are means over the second 5 ms.
+- Swing. A 30 Hz sine steps from 60 to 180 mV peak differential input in 20 mV
+  steps, two periods each, and the THD and the fundamental of the second period are
+  measured. The 2% point lies between two steps by linear interpolation, so the
+  swing is set by distortion, not by clipping. The input at that point is 82.6 mV
+  at slow_cold, 90.3 mV at typical and 104.7 mV at fast_hot.
+- Input common-mode range. The input common mode steps from 300 mV under vcm to
+  300 mV over it in 50 mV steps, with vcm at 0.55 V, and each step runs an AC
+  analysis. Each end lies where the cutoff first moves by 1% or the 10 Hz gain by
+  0.1 dB from their values at vcm, by linear interpolation between steps. The lower
+  end is set by the cutoff and the upper end by the 10 Hz gain at every corner.
+- vcm tolerance. vcm steps from 0.50 to 0.60 V in 25 mV steps with the input common
+  mode on vcm. The 10 Hz gain moved by at most 0.031 dB, and the CMFB loops held
+  the output common mode within 10.2 mV of vcm.
+- Code thresholds. code3 falls from vdd to vss over 100 ms with the other code pins
+  at vss (code 8 to code 0) and rises again over 100 ms. The threshold is the pin
+  voltage at which the master current of the bias bank is half way between its
+  code 8 and code 0 values (1.94 and 1.41 nA at typical). Only code3 is swept,
+  because the four code pins drive identical inverters and steering switches.
+  Drive them at full CMOS levels.
+- Code change while running. With a 10 mV differential input held, the code steps
+  from 8 to 9, 9 to 0, 0 to 15 and 15 to 8, each pin moving in 10 us. The table
+  gives the largest departure of each output from its final value over the four
+  steps, which was the step from 0 to 15 at every corner.
+  The differential output never left a 0.5 mV band around its final value. The
+  output common mode came back within 0.5 mV in at most 1.9 ms, and the 8 to 9 step
+  moved it by at most 0.22 mV.
+
+## Instantiating the filter
+
+The top level is one subcircuit, with its ports in this order:
+
+```
+.subckt icefall_step vdd vss inp inn outp outn vcm iref code0 code1 code2 code3
+```
+
+A deck loads the kit's MOS and capacitor libraries at its corner and then includes
+the blocks before the top level, in this order:
+
+| Order | File | Contents |
+|---|---|---|
+| 1 | cornerMOSlv.lib (mos_tt, mos_ss or mos_ff) | The kit's LV MOS models |
+| 2 | cornerCAP.lib (cap_typ, cap_wcs or cap_bcs) | The kit's MIM capacitor |
+| 3 | spice/gm_cell.spice | Tanh-doublet input stage |
+| 4 | spice/cmfb.spice | Differential-difference CMFB amplifier |
+| 5 | spice/integrator.spice | One integrator (schematic), or the extracted integrator from `signoff extract` |
+| 6 | spice/bias.spice | Reference, steering DAC, mirror bank and code inverters |
+| 7 | spice/icefall_step.spice | Top level |
+
+examples/filter.sp is a plain ngspice deck that runs the filter at typical and
+code 8 on the schematic integrator, with no signoff. `make example` copies the
+kit's .spiceinit beside it, runs it and prints the gain at 1 Hz and the -3 dB
+cutoff. On commit 46a0759 it printed -0.074 dB and 106.9 Hz, against 106.3 Hz for
+the extracted integrators in row function_typical. The deck names the kit's library lines and shows the operating-point hint
+and the `optran` line that every bench uses, because without them ngspice can land
+on a dead state of the CMFB loops. symbol/icefall_step.sym is an xschem symbol with
+the same pins in the same order, for users' schematics.
+
+## Trim
+
+The cutoff scales with (22 + code)/30, so code 8 gives the nominal bias and each
+step moves the cutoff by about 3.3% of nominal. The code is chosen once per die at
+27 C and 1.2 V and then held. We choose it by measuring the -3 dB cutoff at all 16
+codes and taking the code whose cutoff lies nearest to 100 Hz.
+
+icefall/trim.py does this in the trim bench. It runs benches/tune.sp at 27 C and
+1.2 V at the corner's process, picks the code, and then runs the response at the
+corner with that code held. The last whole run chose code 6 at typical, code 8 at
+slow_cold and code 4 at fast_hot.
 
 ## Model
 
@@ -151,7 +271,7 @@ packages of requirements.txt into build/venv first.
 | Command | What it does |
 |---|---|
 | `make response` | Simulates the whole filter at the typical corner and code 8, prints its cutoff, slope and 10 Hz gain, and writes build/response.png |
-| `make test` | Runs the tests of the design script, the bank's finger counts in the netlist, the measurements and the headroom bench's netlist reader and device rules |
+| `make test` | Runs the tests of the design script, the bank's finger counts in the netlist, the measurements, the headroom bench's netlist reader and device rules, the plots and the symbol's pins |
 
 `make design` prints the design script's gains, time constants, stage
 transconductances and bank finger counts. `make gds` draws the integrator into
@@ -159,6 +279,12 @@ build/gds/integrator.gds, `make rules` checks it with layout/rules.py and
 `make layout_png` redraws doc/integrator_layout.png. `make signoff` runs the whole
 sign-off of the filter. `make crossings` and `make mismatch` run the records too long
 for CI and write doc/crossings.rst.
+`make pins` runs the pins benches at the three
+corners and prints their figures (see Pins), in 9 to 14 minutes with two runs at a
+time. `make example` runs the example deck
+without signoff. `make datasheet_plots` runs the trim and noise benches at the three
+corners and redraws doc/response_corners.png and doc/noise_corners.png for the
+datasheet.
 
 The project needs these tools on the machine: ngspice 45 with the IHP SG13G2 kit
 under $PDK_ROOT, KLayout 0.30 with the kit's PCells, Python 3.11, and `signoff`,
@@ -176,6 +302,8 @@ with its reason.
 | benches | ngspice testbenches, one for each group of rows, and block benches |
 | icefall | Design script, measurements, post scripts, the trim search and the headroom bench |
 | signoff | The filter's and the integrator's sign-off configurations, the locked limits and the pending list |
-| crossings | The configuration of the crossings run, outside CI |
+| crossings | The configurations of the crossings run and of the pins benches, both outside CI |
+| examples | A plain ngspice deck of the filter at typical |
+| symbol | The xschem symbol of the top level |
 | tests | Tests, their input cases and the planted faults |
-| doc | Design review, design log, the crossings record, the response plot and the layout picture |
+| doc | Datasheet, design review, design log, the crossings record, the plots and the layout picture |
