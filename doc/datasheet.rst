@@ -224,8 +224,9 @@ Results
 -------
 
 The table is copied from spec/table.md of the last whole sign-off run, made on
-25 December 2026 on commit 4c0b26c with signoff 1.6c
-(``signoff run signoff/icefall_step.toml``). Its verdict was SIGNOFF OPEN. In every
+25 December 2026 on commit 46a0759 with signoff 1.6c
+(``signoff run signoff/icefall_step.toml``). Its verdict was SIGNOFF OPEN, with 18
+of 20 spec items met and the three planted faults caught. In every
 transistor row the three integrators ran as extracted by Magic from the drawn
 layout and the bias block, which is not drawn, as its schematic, so signoff labels
 the figures "on the schematic". The Netlist column says which netlist each figure
@@ -244,28 +245,28 @@ mismatch samples, over its samples.
      - Netlist
    * - cutoff
      - -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held
-     - at least 95, at most 105 Hz
+     - at least 95 Hz, at most 105 Hz
      - 104.2 Hz
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - slope
      - least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed
-     - at least -30.3, at most -24.3 dB/dec
+     - at least -30.3 dB/dec, at most -24.3 dB/dec
      - -29.65 dB/dec
      - slow_cold
      - met on the schematic
      - extracted integrators, bias schematic
    * - function_typical
      - -3 dB cutoff at the nominal code, untrimmed
-     - at least 102, at most 114 Hz
+     - at least 102 Hz, at most 114 Hz
      - 106.27 Hz
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - passband
      - differential gain at 10 Hz, untrimmed
-     - at least -1, at most 1 dB
+     - at least -1 dB, at most 1 dB
      - -0.20327 dB
      - fast_hot
      - met on the schematic
@@ -357,10 +358,10 @@ mismatch samples, over its samples.
    * - model
      - largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz
      - at most 1 dB
-     - none
-     - none
-     - not measured
-     - not measured
+     - 0.078534 dB
+     - fast_hot
+     - met on the schematic
+     - Verilog-A model beside the extracted integrators and bias schematic
    * - headroom
      - smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest
      - at least 0 mV
@@ -389,13 +390,19 @@ mismatch samples, over its samples.
      - fast_hot
      - missed on the schematic
      - extracted integrators, bias schematic
+   * - model_cutoff
+     - -3 dB cutoff of the Verilog-A model at the nominal code, untrimmed, with its parameters from block benches
+     - at least 102 Hz, at most 114 Hz
+     - 106.78 Hz
+     - typical
+     - met on the schematic
+     - Verilog-A model beside the extracted integrators and bias schematic
 
 Open rows
 ---------
 
 Each row below stands in signoff/pending with its reason, and no release is cut
-while one does. The model row is not among them. Its bench was added after the last
-whole run, which therefore did not measure it.
+while one does.
 
 .. list-table::
    :header-rows: 1
@@ -476,10 +483,166 @@ on the transistors.
 Model
 -----
 
-Not yet made. The model of the three integrators and its bench are described in
-the README, under Model. Its agreement with the transistors (row model) has no
-figure from a whole sign-off run yet. The model's parameters at each corner, that
-figure and the plots above that the model makes will go here.
+model/icefall_step.va models the filter core as three integrators, each a sum of
+tanh-doublet stages into its node capacitance and output conductance. A stage of
+two pairs of width ratio m = 5, tail current I_B and slope factor n gives::
+
+   I_out = I_B [tanh((x - ln m)/2) + tanh((x + ln m)/2)],   x = Vid / (n UT)
+
+The model bench takes every parameter from block simulations at its corner, at
+code 8, and compares the model's magnitude with the transistors' from 10 Hz to
+1 kHz. The whole run of the Results section gave these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_db
+     - Model cutoff
+     - Transistor cutoff
+   * - typical
+     - 0.033 dB
+     - 106.78 Hz
+     - 106.27 Hz
+   * - slow_cold
+     - 0.018 dB
+     - 96.28 Hz
+     - 96.24 Hz
+   * - fast_hot
+     - 0.079 dB
+     - 120.45 Hz
+     - 119.42 Hz
+
+The parameters below are copied from model_parameters.spice of each corner's model
+bench in that run. Every tail current comes from the bias bank at code 8 in the
+integrator bench, n from the gm_cell bench at the stage's own leg current, the
+node capacitance from the capacitance bench, and the output conductance from the
+integrator bench at 1 Hz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - INT1 stage 1 tail
+     - nA
+     - 2.317
+     - 2.114
+     - 2.629
+   * - INT1 stage 2 tail
+     - nA
+     - 0.161
+     - 0.148
+     - 0.195
+   * - INT1 stage 3 tail
+     - nA
+     - 2.317
+     - 2.114
+     - 2.629
+   * - INT2 stage 1 tail
+     - nA
+     - 0.369
+     - 0.339
+     - 0.430
+   * - INT2 stage 2 tail
+     - nA
+     - 0.508
+     - 0.466
+     - 0.587
+   * - INT2 stage 3 tail
+     - nA
+     - 0.856
+     - 0.784
+     - 0.980
+   * - INT3 stage 1 tail
+     - nA
+     - 0.508
+     - 0.466
+     - 0.587
+   * - INT3 stage 2 tail
+     - nA
+     - 0.508
+     - 0.466
+     - 0.587
+   * - INT1 stage 1 slope factor n
+     - 
+     - 1.225
+     - 1.230
+     - 1.223
+   * - INT1 stage 2 slope factor n
+     - 
+     - 1.168
+     - 1.175
+     - 1.211
+   * - INT1 stage 3 slope factor n
+     - 
+     - 1.225
+     - 1.230
+     - 1.223
+   * - INT2 stage 1 slope factor n
+     - 
+     - 1.173
+     - 1.180
+     - 1.189
+   * - INT2 stage 2 slope factor n
+     - 
+     - 1.177
+     - 1.184
+     - 1.187
+   * - INT2 stage 3 slope factor n
+     - 
+     - 1.186
+     - 1.194
+     - 1.190
+   * - INT3 stage 1 slope factor n
+     - 
+     - 1.177
+     - 1.184
+     - 1.187
+   * - INT3 stage 2 slope factor n
+     - 
+     - 1.177
+     - 1.184
+     - 1.187
+   * - Node 1 capacitance a side
+     - pF
+     - 21.47
+     - 23.48
+     - 19.47
+   * - Node 2 capacitance a side
+     - pF
+     - 20.71
+     - 22.71
+     - 18.71
+   * - Node 3 capacitance a side
+     - pF
+     - 20.66
+     - 22.67
+     - 18.66
+   * - Node 1 output conductance a side
+     - nS
+     - 0.260
+     - 0.240
+     - 0.347
+   * - Node 2 output conductance a side
+     - nS
+     - 0.109
+     - 0.099
+     - 0.178
+   * - Node 3 output conductance a side
+     - nS
+     - 0.068
+     - 0.006
+     - 0.138
+
+
+In the same run the faults check applied tests/faults/short_int3_leg.patch, a
+shortened INT3 bank leg, and the model's untrimmed cutoff at typical fell to
+83.33 Hz, outside the 102 to 114 Hz of our own row model_cutoff, so the model
+follows a fault in the circuit.
 
 Using the filter
 ----------------
