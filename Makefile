@@ -169,13 +169,14 @@ thd_sweep: $(VENV)/ready
 	  --out $(RECORDS)/thd/transistors > $(RECORDS)/thd/transistors.log 2>&1; echo $$? > $(RECORDS)/thd/transistors.exit
 	$(RECORD) thd_sweep $(RECORDS)/thd
 
+# The tune bench also has a mismatch row, whose samples --samples 0 leaves out
 code_sweep: $(VENV)/ready
 	rm -rf $(RECORDS)/codes
 	mkdir -p $(RECORDS)/codes
 	$(STAMP) > $(RECORDS)/codes/stamp
 	$(TOOLS) signoff sim $(RECORDS_CONFIG) model_codes --corner $(MAIN_CORNERS) -j $(JOBS) \
 	  --out $(RECORDS)/codes/model > $(RECORDS)/codes/model.log 2>&1; echo $$? > $(RECORDS)/codes/model.exit
-	$(TOOLS) signoff sim $(CONFIG) trim tune --corner $(MAIN_CORNERS) -j $(JOBS) \
+	$(TOOLS) signoff sim $(CONFIG) trim tune --corner $(MAIN_CORNERS) --samples 0 -j $(JOBS) \
 	  --out $(RECORDS)/codes/transistors > $(RECORDS)/codes/transistors.log 2>&1; echo $$? > $(RECORDS)/codes/transistors.exit
 	$(RECORD) code_sweep $(RECORDS)/codes
 

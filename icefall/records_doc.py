@@ -162,6 +162,12 @@ def hertz(value):
     return f"{value / 1000:g} kHz" if value >= 1000 else f"{value:g} Hz"
 
 
+def missed_sentence(count, figures):
+    if count == 1:
+        return f"One of the {figures} misses its row."
+    return f"{count} of the {figures} miss their rows."
+
+
 def stamp_paragraph(folder):
     return ran_sentence(read_stamp(folder))
 
@@ -263,7 +269,7 @@ def thd_section(folder, document_folder):
                            f"with a model cutoff of {number(cutoffs[corner])} Hz.")
     body += paragraph("Between the sweep points we read the THD as linear in amplitude.") + bullets(reached)
     if misses:
-        body += paragraph(f"{len(misses)} of the figures above miss their rows.") + bullets(misses)
+        body += paragraph(missed_sentence(len(misses), "figures above")) + bullets(misses)
     else:
         body += paragraph("Every figure above meets its row.")
     body += errors_paragraph(errors)
@@ -381,7 +387,8 @@ def code_section(folder, document_folder):
         "capacitance is that of the nominal code. The model then runs the response of the model "
         "bench at each code, and the cutoff is read as in the model bench. The model runs as "
         f"``signoff sim {shown(RECORDS_CONFIG)} model_codes --corner {','.join(CORNERS)}``, and the "
-        f"transistors as ``signoff sim {shown(MAIN_CONFIG)} trim tune --corner {','.join(CORNERS)}`` "
+        f"transistors as ``signoff sim {shown(MAIN_CONFIG)} trim tune --corner {','.join(CORNERS)} "
+        "--samples 0`` "
         "in the same target. The tune bench runs the sixteen codes at the corner itself, and the "
         "trim bench chooses its code at 27 C and 1.2 V for the corner's process and then runs the "
         f"corner with that code held. {stamp_paragraph(folder)}"
@@ -400,7 +407,7 @@ def code_section(folder, document_folder):
     body += simple_table(("Row", "Corner", "Model", "Transistors", "Limit", "Model status", "Transistors status"),
                          ranges) + [""]
     if misses:
-        body += paragraph(f"{len(misses)} of the figures above miss their rows.") + bullets(misses)
+        body += paragraph(missed_sentence(len(misses), "figures above")) + bullets(misses)
     else:
         body += paragraph("Every figure above meets its row.")
     body += errors_paragraph(errors)
@@ -538,7 +545,7 @@ def wide_section(folder, document_folder):
     body += simple_table(("Response", "Cutoff (Hz)", "Slope (dB/dec)", "Gain at 10 Hz (dB)", "Rows"),
                          figures_table) + [""]
     if misses:
-        body += paragraph(f"{len(misses)} of the model's figures miss their rows.") + bullets(misses)
+        body += paragraph(missed_sentence(len(misses), "model's figures")) + bullets(misses)
     else:
         body += paragraph("Every figure of the model meets its row.")
     body += errors_paragraph(errors)

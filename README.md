@@ -287,6 +287,11 @@ build/gds/integrator.gds, `make rules` checks it with layout/rules.py and
 `make layout_png` redraws doc/integrator_layout.png. `make signoff` runs the whole
 sign-off of the filter. `make crossings` and `make mismatch` run the records too long
 for CI and write doc/crossings.rst.
+`make thd_sweep` runs the model's THD against amplitude at the three corners beside
+the transistors' 60 and 100 mV points. `make code_sweep` runs the model's cutoff at
+every code beside the trim and tune benches. `make wide_response` runs the model from
+0.1 Hz to 10 kHz at typical against the ideal response. Each writes its own section
+of doc/records.rst and its plot in doc/.
 `make pins` runs the pins benches at the three
 corners and prints their figures (see Pins), in 9 to 14 minutes with two runs at a
 time. `make example` runs the example deck
