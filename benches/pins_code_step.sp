@@ -7,8 +7,8 @@ vvdd vdd vss {vdd}
 vdrive drive vss dc 0.01
 
 .control
-* Newton's method starts from the testbench's hint. Where it fails, as it does at
-* slow_cold, the operating point comes from a 20 ms transient from zero.
+* Newton's method and gmin and source stepping are off, since Newton's method
+* failed at slow_cold, so the operating point comes from a 20 ms transient from zero.
 optran 0 0 0 10u 20m 0
 alter @vlevel0[pwl] = [ 0 0 5m 0 5.01m 1 45m 1 45.01m 0 85m 0 85.01m 1 125m 1 125.01m 0 165m 0 ]
 alter @vlevel1[pwl] = [ 0 0 85m 0 85.01m 1 125m 1 125.01m 0 165m 0 ]

@@ -8,8 +8,8 @@ vvdd vdd vss {vdd}
 vdrive drive vss dc 0 ac 1
 
 .control
-* Newton's method starts from the testbench's hint. Where it fails, as it does at
-* slow_cold, the operating point comes from a 20 ms transient from zero.
+* Newton's method and gmin and source stepping are off, since Newton's method
+* failed at slow_cold, so the operating point comes from a 20 ms transient from zero.
 optran 0 0 0 10u 20m 0
 let step = 0
 while step < 13

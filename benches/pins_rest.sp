@@ -7,8 +7,8 @@ vvdd vdd vss {vdd}
 vdrive drive vss dc 0
 
 .control
-* Newton's method starts from the testbench's hint. Where it fails, as it does at
-* slow_cold, the operating point comes from a 20 ms transient from zero.
+* Newton's method and gmin and source stepping are off, since Newton's method
+* failed at slow_cold, so the operating point comes from a 20 ms transient from zero.
 optran 0 0 0 10u 20m 0
 save iref outp outn vcm code3 @n.xdut.xopen.xbias.xmaster.nsg13_lv_nmos[ids]
 alter @vlevel3[pwl] = [ 0 1 10m 1 110m 0 120m 0 220m 1 230m 1 ]

@@ -12,8 +12,8 @@ vamplitude amplitude vss pwl(0 0.06 66.667m 0.06 66.677m 0.08 133.333m 0.08 133.
 bdrive drive vss v=v(amplitude)*v(carrier)
 
 .control
-* Newton's method starts from the testbench's hint. Where it fails, as it does at
-* slow_cold, the operating point comes from a 20 ms transient from zero.
+* Newton's method and gmin and source stepping are off, since Newton's method
+* failed at slow_cold, so the operating point comes from a 20 ms transient from zero.
 optran 0 0 0 10u 20m 0
 save outp outn amplitude
 tran 20u 466.667m 0 50u

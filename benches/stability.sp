@@ -33,10 +33,10 @@ iinject_ref vss ref_driver dc 0 ac 0
 iinject_master vss master_driver dc 0 ac 0
 
 .control
-* Newton's method starts from the testbench's hint. Where it fails, as it does at
-* slow_cold, the operating point comes from a transient from zero. At 20 ms INT3's
-* outputs can still be slewing at slow_cold, and a loop measured there reads far too
-* little phase margin, so the transient runs for 100 ms.
+* Newton's method and gmin and source stepping are off, since Newton's method
+* failed at slow_cold, so the operating point comes from a transient from zero. At
+* 20 ms INT3's outputs can still be slewing at slow_cold, and a loop measured there
+* reads far too little phase margin, so the transient runs for 100 ms.
 optran 0 0 0 10u 100m 0
 foreach code 8 0 15
   let b0 = $code - 2 * floor($code / 2)
