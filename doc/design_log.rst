@@ -297,6 +297,29 @@ loop at slow_cold, against 81.2 deg before, while the other two loops kept 73 an
   psrr bench's 20 ms transient also leaves INT3 about 20 mV short at slow_cold, but
   a 100 ms transient moved its worst sample by only 0.08 dB.
 
+Model deck with a floating iref pin
+-----------------------------------
+
+The model has no bias block, so in the model deck the testbench's PTAT source drove
+the iref pin into nothing. ngspice then found the operating point only through its
+transient fallback and reported no error.
+
+- Fix. The model deck returns iref to vss through 100 MOhm, which takes the source's
+  current and touches no node of the model.
+
+Tune and response benches disagree at slow_cold
+-----------------------------------------------
+
+At code 8 at slow_cold the tune bench gives a cutoff of 97.16 Hz, while the
+response and trim benches give 96.24 Hz. They agree within 0.01 Hz at typical and
+fast_hot. The figures are from the code sweep record and the whole sign-off run.
+
+- Open. Both decks take their operating point from a 20 ms transient, and at
+  slow_cold that transient leaves INT3's outputs short of their rest (see the
+  stability bench entry), so the two decks may start their AC runs from slightly
+  different points. We have not run the tune bench with a longer transient yet.
+  The code_step rows have 0.35% or more to spare.
+
 Recorded attempts at missed rows
 ================================
 

@@ -315,8 +315,9 @@ with its reason.
 | benches | ngspice testbenches, one for each group of rows, and block benches |
 | icefall | Design script, measurements, post scripts, the trim search and the headroom bench |
 | signoff | The filter's and the integrator's sign-off configurations, the locked limits and the pending list |
-| crossings | The configurations of the crossings run and of the pins benches, both outside CI |
+| model | The Verilog-A model of the filter core |
+| crossings | The configurations of the crossings run, the pins benches and the model records, all outside CI |
 | examples | A plain ngspice deck of the filter at typical |
 | symbol | The xschem symbol of the top level |
 | tests | Tests, their input cases and the planted faults |
-| doc | Datasheet, design review, design log, the crossings record, the plots and the layout picture |
+| doc | Datasheet, design review, design log, the crossings and model records, the plots and the layout picture |
