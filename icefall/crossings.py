@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from icefall.figures import add
+
 ROOT = Path(__file__).resolve().parent.parent
 MAIN_CONFIG = ROOT / "signoff" / "icefall_step.toml"
 CROSSINGS_CONFIG = ROOT / "crossings" / "icefall_step_crossings.toml"
@@ -170,16 +172,11 @@ def parse_figures(text, bench, corner):
         match = FIGURE.match(item.strip())
         if match is None:
             raise CrossingsError(f"unparsed figure {item!r} for {bench} at {corner}")
-        name, number = match.groups()
+        name, text = match.groups()
         try:
-            value = float(number)
-        except ValueError:
-            raise CrossingsError(f"{name} = {number!r} is not a number for {bench} at {corner}") from None
-        if not math.isfinite(value):
-            raise CrossingsError(f"{name} = {number} for {bench} at {corner}")
-        if name in figures:
-            raise CrossingsError(f"{name} printed twice for {bench} at {corner}")
-        figures[name] = value
+            add(figures, name, text)
+        except ValueError as error:
+            raise CrossingsError(f"{name}, {error}, for {bench} at {corner}") from None
     return figures
 
 

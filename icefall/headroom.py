@@ -7,6 +7,7 @@ from fnmatch import fnmatchcase
 from pathlib import Path
 
 from icefall import post
+from icefall.figures import number as finite_number
 from icefall.simulate import simulate
 
 
@@ -420,12 +421,9 @@ def read_results(path):
 
 def _number(path, line, text):
     try:
-        value = float(text)
-    except ValueError:
-        raise ResultsError(f"{path}:{line}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise ResultsError(f"{path}:{line}: not finite: {text!r}")
-    return value
+        return finite_number(text)
+    except ValueError as error:
+        raise ResultsError(f"{path}:{line}: {error}") from None
 
 
 # FIGURES

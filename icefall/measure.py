@@ -227,3 +227,21 @@ def tune_figures(fc_by_code, nominal_code=8, codes=16):
         "range_high_pct": float(100.0 * (cutoffs[-1] / nominal - 1.0)),
         "step_max_pct": float(np.max(np.abs(np.diff(cutoffs))) / nominal * 100.0),
     }
+
+
+def largest_difference_db(freq_a, level_a, freq_b, level_b, f_low, f_high):
+    """Signed difference a - b in dB where it is largest in size over f_low to f_high, and its frequency."""
+    freq_a, level_a = _pair("freq_a", freq_a, "level_a", level_a, positive=True)
+    freq_b, level_b = _pair("freq_b", freq_b, "level_b", level_b, positive=True)
+    f_low = _scalar("f_low", f_low, positive=True)
+    f_high = _scalar("f_high", f_high, positive=True)
+    if f_high <= f_low:
+        raise ValueError(f"f_high ({f_high}) must lie above f_low ({f_low})")
+    for freq in (freq_a, freq_b):
+        _inside("f_low", f_low, freq[0], freq[-1])
+        _inside("f_high", f_high, freq[0], freq[-1])
+    grid = np.concatenate(([f_low, f_high], freq_a, freq_b))
+    grid = np.unique(grid[(grid >= f_low) & (grid <= f_high)])
+    difference = _log_interpolate(freq_a, level_a, grid) - _log_interpolate(freq_b, level_b, grid)
+    index = int(np.argmax(np.abs(difference)))
+    return float(difference[index]), float(grid[index])

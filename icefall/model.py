@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import shutil
@@ -6,9 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from icefall import measure, post
+from icefall.figures import add
 from icefall.simulate import simulate
 from icefall.trim import corner_conditions, deck_body
 
@@ -61,14 +59,9 @@ def read_figures(path):
             continue
         name, text = match.groups()
         try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}:{number}: {name} is not finite")
-        if name in figures:
-            raise ModelError(f"{path}:{number}: {name} printed twice")
-        figures[name] = value
+            add(figures, name, text)
+        except ValueError as error:
+            raise ModelError(f"{path}:{number}: {name}, {error}") from None
     return figures
 
 
@@ -194,15 +187,8 @@ def model_card(parameters):
 
 def error_db(freq_a, level_a, freq_b, level_b, f_low=BAND_HZ[0], f_high=BAND_HZ[1]):
     """Largest magnitude difference between two responses in dB, over f_low to f_high."""
-    freq_a, level_a = measure._pair("freq_a", freq_a, "level_a", level_a, positive=True)
-    freq_b, level_b = measure._pair("freq_b", freq_b, "level_b", level_b, positive=True)
-    for freq in (freq_a, freq_b):
-        measure._inside("f_low", f_low, freq[0], freq[-1])
-        measure._inside("f_high", f_high, freq[0], freq[-1])
-    grid = np.concatenate(([f_low, f_high], freq_a, freq_b))
-    grid = np.unique(grid[(grid >= f_low) & (grid <= f_high)])
-    difference = measure._log_interpolate(freq_a, level_a, grid) - measure._log_interpolate(freq_b, level_b, grid)
-    return float(np.max(np.abs(difference)))
+    difference, _ = measure.largest_difference_db(freq_a, level_a, freq_b, level_b, f_low, f_high)
+    return abs(difference)
 
 
 def _response(path):

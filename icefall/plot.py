@@ -13,6 +13,22 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 
 
+def _gain_axes(axes, freq, title):
+    axes.set_xlim(freq[0], freq[-1])
+    axes.set_ylim(-80, 5)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("differential gain (dB)")
+    axes.set_title(title)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(loc="lower left")
+
+
+def _save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
 def printed_figure(path, name):
     """A figure that a bench printed as "name = number" in its log."""
     path = Path(path)
@@ -45,16 +61,8 @@ def response(folder, output):
     axes.plot(10 ** decades, points, "o", color="tab:orange", markersize=4,
               label=f"slope {figures['slope_db_dec']:.1f} dB/dec, 100 Hz to 1 kHz")
 
-    axes.set_xlim(freq[0], freq[-1])
-    axes.set_ylim(-80, 5)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("differential gain (dB)")
-    axes.set_title(f"icefall-step response, cutoff {fc:.1f} Hz")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower left")
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    _gain_axes(axes, freq, f"icefall-step response, cutoff {fc:.1f} Hz")
+    _save(figure, output)
     return figures
 
 
@@ -71,16 +79,8 @@ def trimmed(runs, output):
         figures[f"code_{corner}"] = code
         axes.semilogx(freq, level, color=COLOURS[corner], label=f"{corner}, code {code:.0f}, cutoff {fc:.1f} Hz")
     axes.axvspan(95, 105, color="tab:gray", alpha=0.2, linewidth=0)
-    axes.set_xlim(freq[0], freq[-1])
-    axes.set_ylim(-80, 5)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("differential gain (dB)")
-    axes.set_title("icefall-step response after trim, transistors")
-    axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(loc="lower left")
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    _gain_axes(axes, freq, "icefall-step response after trim, transistors")
+    _save(figure, output)
     return figures
 
 
@@ -103,9 +103,7 @@ def noise(runs, output):
     axes.set_title("icefall-step input-referred noise, .noise on transistors")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(loc="upper right")
-    figure.tight_layout()
-    figure.savefig(output)
-    plt.close(figure)
+    _save(figure, output)
     return figures
 
 

@@ -112,20 +112,7 @@ def ideal_db(freq_hz, cutoff_hz, exact=False, coefficients=None):
 def largest_difference_db(freq_a, level_a, freq_b, level_b, f_low=DIFFERENCE_BAND_HZ[0],
                           f_high=DIFFERENCE_BAND_HZ[1]):
     """Signed difference a - b in dB where it is largest in size over f_low to f_high, and its frequency."""
-    freq_a, level_a = measure._pair("freq_a", freq_a, "level_a", level_a, positive=True)
-    freq_b, level_b = measure._pair("freq_b", freq_b, "level_b", level_b, positive=True)
-    f_low = measure._scalar("f_low", f_low, positive=True)
-    f_high = measure._scalar("f_high", f_high, positive=True)
-    if f_high <= f_low:
-        raise ValueError(f"f_high ({f_high}) must lie above f_low ({f_low})")
-    for freq in (freq_a, freq_b):
-        measure._inside("f_low", f_low, freq[0], freq[-1])
-        measure._inside("f_high", f_high, freq[0], freq[-1])
-    grid = np.concatenate(([f_low, f_high], freq_a, freq_b))
-    grid = np.unique(grid[(grid >= f_low) & (grid <= f_high)])
-    difference = measure._log_interpolate(freq_a, level_a, grid) - measure._log_interpolate(freq_b, level_b, grid)
-    index = int(np.argmax(np.abs(difference)))
-    return float(difference[index]), float(grid[index])
+    return measure.largest_difference_db(freq_a, level_a, freq_b, level_b, f_low, f_high)
 
 
 def worst_code(model_hz, transistor_hz):

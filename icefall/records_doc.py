@@ -11,6 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from icefall import measure, post, records  # noqa: E402
+from icefall.figures import add  # noqa: E402
 from icefall.crossings import (  # noqa: E402
     FIGURE, MAIN_CONFIG, CrossingsError, bullets, heading, number, paragraph, ran_sentence, read_exit,
     read_rows, read_stamp, read_toml, sentence, shown, simple_table, status_of,
@@ -58,16 +59,11 @@ def bench_lines(text, bench):
             continue
         figures = {}
         for item in items:
-            name, value = FIGURE.match(item.strip()).groups()
+            name, text = FIGURE.match(item.strip()).groups()
             try:
-                value = float(value)
-            except ValueError:
-                raise RecordsError(f"{bench} at {match['where']}: {name} = {value!r} is not a number") from None
-            if not math.isfinite(value):
-                raise RecordsError(f"{bench} at {match['where']}: {name} = {value}")
-            if name in figures:
-                raise RecordsError(f"{bench} at {match['where']}: {name} printed twice")
-            figures[name] = value
+                add(figures, name, text)
+            except ValueError as error:
+                raise RecordsError(f"{bench} at {match['where']}: {name}, {error}") from None
         lines.append(((corner, parameters), figures))
     return lines
 
