@@ -3,6 +3,7 @@ PYTHON := $(VENV)/bin/python
 TOOLS := PATH=$(abspath $(VENV))/bin:$$PATH
 CONFIG := signoff/icefall_step.toml
 SIM := build/signoff/icefall_step.sim
+GDS := build/gds/integrator.gds
 
 .PHONY: all response plots design test signoff pending clean
 
@@ -15,7 +16,7 @@ $(VENV)/ready: requirements.txt
 
 # MAIN JOB
 # The filter at typical, its figures and its response plot
-response: $(VENV)/ready
+response: $(VENV)/ready $(GDS)
 	$(TOOLS) signoff sim $(CONFIG) response --corner typical
 	$(PYTHON) -m icefall.plot response $(SIM).response/spec/response/typical build/response.png
 
@@ -32,6 +33,11 @@ design: $(VENV)/ready
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: gds rules layout_png
+
+# Every bench runs the extracted integrator, so each target that simulates needs the GDS.
+# The gds target draws it again whatever its age, as the layout fault needs.
+$(GDS): layout/integrator.py
+	$(KLAYOUT) -r layout/integrator.py
 
 gds:
 	$(KLAYOUT) -r layout/integrator.py
@@ -58,7 +64,7 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready $(GDS)
 	$(TOOLS) signoff run $(CONFIG)
 
 pending:
@@ -82,7 +88,7 @@ STAMP = { echo "date = $$(date -u '+%Y-%m-%d %H:%M UTC')"; echo "signoff = $$(si
 .PHONY: crossings mismatch
 
 # One run at a time, each in its own folder, with its log and exit status beside it
-crossings: $(VENV)/ready
+crossings: $(VENV)/ready $(GDS)
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	$(STAMP) > build/crossings/stamp
@@ -97,7 +103,7 @@ crossings: $(VENV)/ready
 	$(PYTHON) -m icefall.crossings crossings build/crossings
 
 # A missed row also ends signoff sim with exit status 1, so the generator reads the samples
-mismatch: $(VENV)/ready
+mismatch: $(VENV)/ready $(GDS)
 	rm -rf build/mismatch
 	mkdir -p build/mismatch
 	$(STAMP) > build/mismatch/stamp
@@ -113,7 +119,7 @@ PINS_BENCHES := pins_rest pins_swing pins_input_cm pins_vcm pins_code_step
 
 .PHONY: pins
 
-pins: $(VENV)/ready
+pins: $(VENV)/ready $(GDS)
 	rm -rf build/pins
 	$(TOOLS) signoff sim $(PINS_CONFIG) $(PINS_BENCHES) --corner $(MAIN_CORNERS) -j $(JOBS) \
 	  --out build/pins > build/pins.log 2>&1; echo $$? > build/pins.exit
@@ -140,7 +146,7 @@ example:
 # and noise benches of the filter's configuration
 .PHONY: datasheet_plots
 
-datasheet_plots: $(VENV)/ready
+datasheet_plots: $(VENV)/ready $(GDS)
 	rm -rf build/plots
 	$(TOOLS) signoff sim $(CONFIG) trim noise --corner $(MAIN_CORNERS) -j $(JOBS) --out build/plots
 	$(STAMP) > build/plots/stamp
@@ -159,7 +165,7 @@ RECORD := $(PYTHON) -m icefall.records_doc
 
 # A missed row also ends signoff sim with exit status 1, so each run keeps its status
 # for the generator, which reads the figures of every run
-thd_sweep: $(VENV)/ready
+thd_sweep: $(VENV)/ready $(GDS)
 	rm -rf $(RECORDS)/thd
 	mkdir -p $(RECORDS)/thd
 	$(STAMP) > $(RECORDS)/thd/stamp
@@ -170,7 +176,7 @@ thd_sweep: $(VENV)/ready
 	$(RECORD) thd_sweep $(RECORDS)/thd
 
 # The tune bench also has a mismatch row, whose samples --samples 0 leaves out
-code_sweep: $(VENV)/ready
+code_sweep: $(VENV)/ready $(GDS)
 	rm -rf $(RECORDS)/codes
 	mkdir -p $(RECORDS)/codes
 	$(STAMP) > $(RECORDS)/codes/stamp
@@ -181,7 +187,7 @@ code_sweep: $(VENV)/ready
 	$(RECORD) code_sweep $(RECORDS)/codes
 
 # The model runs at the code that the trim bench chose, so the trim runs first
-wide_response: $(VENV)/ready
+wide_response: $(VENV)/ready $(GDS)
 	rm -rf $(RECORDS)/wide
 	mkdir -p $(RECORDS)/wide
 	$(STAMP) > $(RECORDS)/wide/stamp

@@ -51,7 +51,9 @@ test that covers it. Figures name the run that made them.
      - high
      - See S1, which replaces the level-shifted diode of the plan.
      - cutoff at fast_hot, headroom row
-     - Open. The cutoff after trim is missed at fast_hot and listed.
+     - The cutoff row is met at every corner in the last whole run (104.2 Hz at
+       fast_hot). The drift from the trim point is still 6.2% at fast_hot and
+       depends on mismatch (D8 below), so the bias redesign takes it up.
    * - R5
      - INT3's idle third stage with gates and tails on vss conducts into the most
        sensitive node, which adds noise and offset.

@@ -266,27 +266,19 @@ def run_model(run, header, parameters, title, body, osdi):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    temperature, _ = corner_conditions(header)
-    surroundings = SURROUNDINGS.read_text()
-    code = surroundings_code(surroundings)
+    code = surroundings_code(SURROUNDINGS.read_text())
     if code != NOMINAL_CODE:
         raise ModelError(f"the surroundings set code {code}, not the nominal {NOMINAL_CODE}")
 
-    # INTEGRATORS ON THE BIAS BANK
-    currents, conductance = bank(folder / "integrator", header)
-
-    # GM CELL AT EACH LEG CURRENT
-    stages = gm_cell(folder / "gm_cell", header, currents.values(), temperature)(currents)
-
-    # NODE CAPACITANCE
-    capacitance = node_capacitances(folder / "capacitance", header, surroundings)
+    # PARAMETERS FROM BLOCK BENCHES
+    parameters = parameters_at_codes(folder, header, [code])[code]
 
     # MODEL
-    parameters = model_parameters(stages, capacitance, conductance)
+    compiled = folder / "openvaf"
+    compile_model(compiled)
     run = folder / "model"
-    compile_model(run)
-    (run / PARAMETER_FILE).write_text(model_card(parameters))
-    simulate(run, "icefall-step model response at the nominal code", header, deck_body("model.sp"))
+    run_model(run, header, parameters, "icefall-step model response at the nominal code", deck_body("model.sp"),
+              compiled / OSDI_FILE)
     model_freq, model_level = _response(run / MODEL_RESPONSE_FILE)
 
     # TRANSISTORS
@@ -303,8 +295,8 @@ def main():
         print(f"{stage}_tail_na = {1e9 * parameters[f'{stage}_tail']:.6g}")
         print(f"{stage}_n = {parameters[f'{stage}_n']:.6g}")
     for node in NODES:
-        print(f"node{node}_capacitance_pf = {1e12 * capacitance[node]:.6g}")
-        print(f"node{node}_conductance_ns = {1e9 * conductance[node]:.6g}")
+        print(f"node{node}_capacitance_pf = {1e12 * parameters[f'node{node}_capacitance']:.6g}")
+        print(f"node{node}_conductance_ns = {1e9 * parameters[f'node{node}_conductance']:.6g}")
     print(f"fc_transistors_hz = {cutoff:.6g}")
     print(f"fc_untrimmed_hz = {model_cutoff:.6g}")
     print(f"fc_hz = {model_cutoff:.6g}")
