@@ -6,6 +6,7 @@ bias block bench
 Vdd vdd 0 pwl(0 {vdd} 1 {vdd})
 Vload load_supply 0 pwl(0 {vdd} 1 {vdd})
 Vreference reference_supply 0 pwl(0 {vdd} 1 {vdd})
+Vvcm vcm 0 pwl(0 0.55 1 0.55)
 
 * PTAT REFERENCE
 * 2 nA at 27 C, a 10% step at 90 ms, a 30 mV compliance below its own supply, and
@@ -22,8 +23,8 @@ Vcode1 code1 0 pwl(0 0 1 0)
 Vcode2 code2 0 pwl(0 0 1 0)
 Vcode3 code3 0 pwl(0 {vdd} 1 {vdd})
 
-Xbias vdd 0 iref code0 code1 code2 code3 int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2
-+ int2_stage3 int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb ref_gate ref_gate master_gate master_gate
+Xbias vdd 0 iref vcm code0 code1 code2 code3 int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2
++ int2_stage3 int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb ref_drive ref_drive master_drive master_drive
 + bias
 
 * STAGE DIODES

@@ -11,10 +11,10 @@ vdrive drive vss dc 0 ac 0
 .include benches/surroundings.spice
 
 * BIAS
-xbias vdd vss iref code0 code1 code2 code3
+xbias vdd vss iref vcm code0 code1 code2 code3
 + int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3
 + int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb
-+ ref_gate ref_gate master_gate master_gate bias
++ ref_drive ref_drive master_drive master_drive bias
 
 * LEG METERS
 vmeter_int1_stage1 int1_stage1_pin int1_stage1 0

@@ -1,9 +1,9 @@
-icefall-step loop gain of the CMFB loops and the bias servos
+icefall-step loop gain of the CMFB loops and the bias rail servos
 * The filter is the top level of every other bench with its five loop joins brought
 * out, so its wire loads and its drawn integrators are the same. Each loop is opened
 * in turn by Middlebrook's double injection at its join, which keeps the loading of
-* the driven line. The servo loops are opened at codes 0, 8 and 15, because the
-* master's gm follows the code.
+* the driven line. Each rail servo is opened between its drive diode and its rail
+* sink's gate, at codes 0, 8 and 15, because the rails' currents follow the code.
 .include spice/integrator.spice
 .include spice/icefall_step.spice
 xdut vdd vss inp inn outp outn vcm iref code0 code1 code2 code3

@@ -14,10 +14,6 @@ The code pins drive the bias block's current steering through four inverters dra
 as transistors, and the chip's own register holds the code, so the IP has no logic
 bench, no logic flow and no logic fault.
 
-This datasheet is not finished. The Verilog-A model's figures from a whole sign-off
-run and the plots made with the model are not made yet, and their places below say
-so.
-
 Block diagram
 -------------
 
@@ -30,7 +26,7 @@ Block diagram
               ^              ^              ^      |
               +--------------+--------------+------+   -Vout into every integrator
 
-   iref, code0..3 --> [bias: steering DAC, mirror bank with follower servos]
+   iref, code0..3 --> [bias: steering DAC, mirror bank with rail servos]
                           |
                           +--> one current per input stage and CMFB
    vcm --> the CMFB of each integrator
@@ -42,6 +38,15 @@ continued-fraction approximation of s^0.5 in inverse-follow-the-leader-feedback
 form with input distribution (I. E. Sacu and M. Alci, "Low-power OTA-C Based
 Tuneable Fractional Order Filters", 2018, section 2.1). The bias block scales
 Iref by (22 + code)/30 and copies it to every stage.
+
+The bias block scales Iref in a current-steering DAC and copies the result to a
+bank of cascoded long NMOS legs, one for each stage and CMFB. All bank devices
+share one static gate line, and a servo sets each mirror's source rail: one holds
+the iref pin 0.12 V above vcm, so that the reference takes exactly Iref, and the
+other holds the master's drain at the turnaround diode's level, so that the
+master takes exactly the DAC's current. With Iref lost, both rails rise and the
+bank turns off. Two small start-up devices, off at rest, feed the servos while the
+bias is dead and Iref lifts the pin.
 
 Ports
 -----

@@ -52,11 +52,15 @@ RULES = (
     Rule(None, "bias", "DAC steering switches run in triode or off on purpose",
          names=("*steer*", "*dump*")),
     Rule(None, "bias", "code inverters sit at the rails on purpose", names=("*inverter*",)),
+    Rule(None, "bias", "the start-up devices are off at rest on purpose", names=("*kick*",)),
+    Rule("servo", "bias", "the servos set their rails whatever the Vds of their own devices, so a low Vds "
+         "there moves only the loop gain, which the stability bench measures",
+         names=("*servo_*", "*_drive", "xaux", "xturn_aux")),
     Rule("bottom", "bias", "the bank's bottom devices work at their input device's Vds, and "
          "bottom_vds_mismatch_mv reports how closely", names=BOTTOM_NAMES),
 )
 DEFAULT_GROUP = "margin"
-GROUPS = ("margin", "cmfb_diode", "bottom")
+GROUPS = ("margin", "cmfb_diode", "bottom", "servo")
 
 # PROJECT AND BENCH
 ROOT = Path(__file__).resolve().parent.parent
@@ -471,6 +475,7 @@ def figures(results, celsius):
         "margin_mv": 1e3 * (margin[worst] - bar),
         "cmfb_diode_margin_mv": 1e3 * (min(results.vds["cmfb_diode"].values()) - bar),
         "bottom_vds_mismatch_mv": 1e3 * bottom_vds_mismatch_v(results.vds["bottom"]),
+        "servo_margin_mv": 1e3 * (min(results.vds["servo"].values()) - bar),
     }
     for name, _, _ in OUTPUTS:
         values[f"cm_offset_{name}_mv"] = 1e3 * results.offsets[name]

@@ -1,12 +1,12 @@
 .subckt icefall_step_open vdd vss inp inn outp outn vcm iref code0 code1 code2 code3
 + int1_control int1_load_gate int2_control int2_load_gate int3_control int3_load_gate
-+ ref_follower_out ref_gate master_follower_out master_gate
++ ref_drive ref_sink_gate master_drive master_sink_gate
 
 * BIAS
-xbias vdd vss iref code0 code1 code2 code3
+xbias vdd vss iref vcm code0 code1 code2 code3
 + int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3
 + int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb
-+ ref_follower_out ref_gate master_follower_out master_gate bias
++ ref_drive ref_sink_gate master_drive master_sink_gate bias
 
 * INTEGRATORS
 * Each takes V(k+1), the input and the inverted output, so the feedback stage
@@ -40,9 +40,9 @@ cwire_inn inn vss 60f
 
 .subckt icefall_step vdd vss inp inn outp outn vcm iref code0 code1 code2 code3
 
-* Each CMFB drives its integrator's loads and each servo follower its gate line. The
+* Each CMFB drives its integrator's loads and each bias servo its rail sink. The
 * stability testbench opens these joins through icefall_step_open.
 xopen vdd vss inp inn outp outn vcm iref code0 code1 code2 code3
 + int1_control int1_control int2_control int2_control int3_control int3_control
-+ ref_gate ref_gate master_gate master_gate icefall_step_open
++ ref_drive ref_drive master_drive master_drive icefall_step_open
 .ends icefall_step

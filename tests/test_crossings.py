@@ -141,6 +141,7 @@ def test_rows_that_bind_a_crossing_come_from_the_configuration():
     binding = {row.name: row.figure for row in rows if row.figure.split(".")[0] in crossings.SHORT_BENCHES}
     assert binding == {
         "cutoff": "trim.fc_hz",
+        "cutoff_spare": "trim.fc_hz",
         "slope": "response.slope_db_dec",
         "passband": "response.gain_10hz_db",
         "cmfb_stability": "stability.phase_margin_deg",
@@ -204,14 +205,16 @@ def test_clean_runs_pass(runs, tmp_path):
 
 def test_miss_is_written_and_not_a_failure(runs, tmp_path):
     corner = CORNERS[0]
-    write_run(runs, corner, "trim", f"trim {corner}: code=3, fc_trim_search_hz=101.7, fc_hz=106.34")
+    write_run(runs, corner, "trim", f"trim {corner}: code=3, fc_trim_search_hz=101.7, fc_hz=104.6")
     document = tmp_path / "crossings.rst"
     result = generate("crossings", runs, document)
     assert result.returncode == 0, result.stderr
     text = section(document, "crossings")
     assert "1 figure missed its limit." in text
-    assert f"trim.fc_hz is 106.34 Hz at {corner}" in text
-    assert len([line for line in text.splitlines() if line.rstrip().endswith("missed")]) == 1
+    assert f"trim.fc_hz is 104.6 Hz at {corner}" in text
+    assert "(row cutoff_spare)" in text and "(row cutoff)" not in text
+    table_lines = [line for line in text.splitlines() if line.startswith(("trim ", "response ", "headroom "))]
+    assert len([line for line in table_lines if "missed" in line]) == 1
 
 
 def test_missing_figure_fails(runs, tmp_path):

@@ -141,10 +141,10 @@ RULES_GROUPS = {
     "xdut.xopen.xbias.xreference": "bottom",
     "xdut.xopen.xbias.xreference_lift": "margin",
     "xdut.xopen.xbias.xreference_sense": "margin",
-    "xdut.xopen.xbias.xreference_amplifier.xplus": "margin",
-    "xdut.xopen.xbias.xreference_amplifier.xminus": "margin",
-    "xdut.xopen.xbias.xreference_amplifier.xmirror": "margin",
-    "xdut.xopen.xbias.xreference_amplifier.xoutput": "margin",
+    "xdut.xopen.xbias.xreference_amplifier.xplus": "servo",
+    "xdut.xopen.xbias.xreference_amplifier.xminus": "servo",
+    "xdut.xopen.xbias.xreference_amplifier.xmirror": "servo",
+    "xdut.xopen.xbias.xreference_amplifier.xoutput": "servo",
     "xdut.xopen.xbias.xfixed_unit1": "bottom",
     "xdut.xopen.xbias.xfixed_cascode": "margin",
     "xdut.xopen.xbias.xbit0_unit1": "bottom",
@@ -154,14 +154,19 @@ RULES_GROUPS = {
     "xdut.xopen.xbias.xinverter0.xdown": None,
     "xdut.xopen.xbias.xmaster": "bottom",
     "xdut.xopen.xbias.xmaster_cascode": "margin",
-    "xdut.xopen.xbias.xmaster_amplifier.xplus": "margin",
-    "xdut.xopen.xbias.xmaster_amplifier.xminus": "margin",
-    "xdut.xopen.xbias.xmaster_amplifier.xmirror": "margin",
-    "xdut.xopen.xbias.xmaster_amplifier.xoutput": "margin",
+    "xdut.xopen.xbias.xmaster_amplifier.xplus": "servo",
+    "xdut.xopen.xbias.xmaster_amplifier.xminus": "servo",
+    "xdut.xopen.xbias.xmaster_amplifier.xmirror": "servo",
+    "xdut.xopen.xbias.xmaster_amplifier.xoutput": "servo",
     "xdut.xopen.xbias.xint1_stage1": "bottom",
     "xdut.xopen.xbias.xint1_stage1_cascode": "margin",
     "xdut.xopen.xbias.xint1_cmfb": "bottom",
     "xdut.xopen.xbias.xint1_cmfb_cascode": "margin",
+    "xdut.xopen.xbias.xref_servo_in": "servo",
+    "xdut.xopen.xbias.xref_drive": "servo",
+    "xdut.xopen.xbias.xref_rail_sink": "margin",
+    "xdut.xopen.xbias.xaux": "servo",
+    "xdut.xopen.xbias.xkick_aux": None,
 }
 INTEGRATOR_GROUPS = {
     "xstage1.xdiode": "margin",
@@ -267,6 +272,7 @@ def test_worst_first():
         "margin_mv": pytest.approx(180 - bar_mv(27), abs=1e-3),
         "cmfb_diode_margin_mv": pytest.approx(120 - bar_mv(27), abs=1e-3),
         "bottom_vds_mismatch_mv": pytest.approx(10.7, abs=1e-6),
+        "servo_margin_mv": pytest.approx(90 - bar_mv(27), abs=1e-3),
         "cm_offset_int1_mv": pytest.approx(4.6, abs=1e-6),
         "cm_offset_int2_mv": pytest.approx(4.2, abs=1e-6),
         "cm_offset_int3_mv": pytest.approx(-5.1, abs=1e-6),
@@ -280,6 +286,7 @@ def test_worst_last():
         "margin_mv": pytest.approx(100 - bar_mv(70), abs=1e-3),
         "cmfb_diode_margin_mv": pytest.approx(110 - bar_mv(70), abs=1e-3),
         "bottom_vds_mismatch_mv": pytest.approx(12, abs=1e-6),
+        "servo_margin_mv": pytest.approx(40 - bar_mv(70), abs=1e-3),
         "cm_offset_int1_mv": pytest.approx(4.9, abs=1e-6),
         "cm_offset_int2_mv": pytest.approx(5.2, abs=1e-6),
         "cm_offset_int3_mv": pytest.approx(6.1, abs=1e-6),
@@ -349,7 +356,7 @@ def test_text_after_the_end_fails(tmp_path):
         read_results(edited_case(tmp_path, old="end 0.02", new="end 0.02\nmargin xdut.x1 0.3"))
 
 
-@pytest.mark.parametrize("group", ["cmfb_diode", "bottom", "margin"])
+@pytest.mark.parametrize("group", ["cmfb_diode", "bottom", "margin", "servo"])
 def test_group_without_devices_fails(tmp_path, group):
     with pytest.raises(ResultsError, match=f"no device in group {group}"):
         read_results(edited_case(tmp_path, keep=lambda line: not line.startswith(f"{group} ")))

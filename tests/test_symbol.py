@@ -78,6 +78,6 @@ def test_a_swapped_or_missing_pin_fails(case, expected):
 def test_ports_read_across_continuation_lines():
     ports = subcircuit_ports(NETLIST, "icefall_step_open")
     assert ports[:12] == subcircuit_ports(NETLIST, "icefall_step")
-    assert ports[-1] == "master_gate"
+    assert ports[-1] == "master_sink_gate"
     with pytest.raises(AssertionError):
         subcircuit_ports(NETLIST, "nokit_filter")

@@ -43,6 +43,11 @@ xint1_stage1_cascode stage cascode_gate stage_tap vss sg13_lv_nmos w=30u l=20u n
 xint1_cmfb cmfb_tap master_gate rail vss sg13_lv_nmos w=15.6u l=80u ng=52
 xint1_cmfb_cascode cmfb cascode_gate cmfb_tap vss sg13_lv_nmos w=15.6u l=20u ng=52
 xcompensation ref_gate rail cap_cmim w=44.7u l=44.7u
+xref_servo_in servo_mirror sense_tap servo_tail vss sg13_lv_nmos w=0.15u l=80u
+xref_drive drive drive vss vss sg13_lv_nmos w=0.15u l=400u
+xref_rail_sink rail drive vss vss sg13_lv_nmos w=0.45u l=400u ng=3
+xaux aux aux vss vss sg13_lv_nmos w=0.15u l=50u
+xkick_aux aux vcm sense_tap vdd sg13_lv_pmos w=0.15u l=100u
 .ends bias
 
 .subckt filter_open vdd vss in out vcm code control1 control3
