@@ -1,16 +1,19 @@
+import math
 import os
 import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from icefall import measure, post
+from icefall import post
 from icefall.simulate import simulate
 
-TARGET_HZ = 100.0
+# The code is chosen for 99.3 Hz at 27 C and 1.2 V, 0.7% under 100 Hz, because the
+# trimmed cutoff drifts by -0.7%, 0 and +2.8% from there to slow_cold, typical and
+# fast_hot, and 0.7% is their mean.
+TARGET_HZ = 99.3
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
+CODE_BITS = 4
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
 
@@ -41,19 +44,48 @@ def with_code(body, code):
     return body.replace(".include benches/testbench.spice", f".include benches/testbench.spice\n.param {bits}", 1)
 
 
+def successive_approximation(cutoff_at, target=TARGET_HZ, bits=CODE_BITS):
+    """The code whose cutoff lies nearest target, and the cutoff of every code tried.
+
+    Each bit from the top is kept where the cutoff with it stays at or under target, as a
+    production trim would do it. The code found and the one above it are then compared,
+    so cutoff_at runs at most bits + 1 times. The cutoffs tried must rise with the code.
+    """
+    cutoffs = {}
+
+    def tried(code):
+        if code not in cutoffs:
+            cutoff = float(cutoff_at(code))
+            if not math.isfinite(cutoff) or cutoff <= 0:
+                raise post.PostError(f"code {code} gave the cutoff {cutoff}")
+            cutoffs[code] = cutoff
+        return cutoffs[code]
+
+    code = 0
+    for bit in reversed(range(bits)):
+        if tried(code | 1 << bit) <= target:
+            code |= 1 << bit
+    candidates = [code] if code == (1 << bits) - 1 else [code, code + 1]
+    nearest = min(candidates, key=lambda candidate: abs(tried(candidate) - target))
+
+    ordered = [cutoffs[key] for key in sorted(cutoffs)]
+    if any(higher <= lower for lower, higher in zip(ordered, ordered[1:])):
+        raise post.PostError(f"the cutoff does not rise with the code: {cutoffs}")
+    return nearest, cutoffs
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
 
     # CODE SEARCH AT 27 C AND 1.2 V
-    search = folder / "search"
-    simulate(search, "icefall-step trim search", header_at(header, TRIM_TEMP, TRIM_VDD), deck_body("tune.sp"))
-    cutoffs = []
-    for code in range(16):
-        path = search / f"tune_{code}.dat"
-        freq, (level,) = post.read_wrdata(path)
-        cutoffs.append(post._measured(path, measure.cutoff_hz, freq, level))
-    code = int(np.argmin(np.abs(np.array(cutoffs) - TARGET_HZ)))
+    def search_cutoff(trial):
+        run = folder / f"search_code{trial}"
+        simulate(run, f"icefall-step trim search at code {trial}", header_at(header, TRIM_TEMP, TRIM_VDD),
+                 with_code(deck_body("response.sp"), trial))
+        return post.response(run)["fc_hz"]
+
+    code, cutoffs = successive_approximation(search_cutoff)
 
     # RESPONSE AT THE CORNER
     corner = folder / "corner"
@@ -75,6 +107,7 @@ def main():
         split[name] = post.response(run)["fc_hz"]
 
     print(f"code = {code}")
+    print(f"search_runs = {len(cutoffs)}")
     print(f"fc_trim_search_hz = {cutoffs[code]:.6g}")
     print(f"fc_temperature_hz = {split['temperature']:.6g}")
     print(f"fc_supply_hz = {split['supply']:.6g}")

@@ -38,7 +38,7 @@ its extracted netlist.
             ^              ^              ^      |
             +--------------+--------------+------+   -Vout into every integrator
 
- iref, code[3:0] --> [bias: steering DAC and cascoded NMOS mirror bank with follower servos] --> one current per stage and CMFB
+ iref, code[3:0] --> [bias: steering DAC and cascoded NMOS mirror bank with rail servos] --> one current per stage and CMFB
  vcm --> the CMFB of each integrator
 ```
 
@@ -210,12 +210,19 @@ the same pins in the same order, for users' schematics.
 
 The cutoff scales with (22 + code)/30, so code 8 gives the nominal bias and each
 step moves the cutoff by about 3.3% of nominal. The code is chosen once per die at
-27 C and 1.2 V and then held. We choose it by measuring the -3 dB cutoff at all 16
-codes and taking the code whose cutoff lies nearest to 100 Hz.
+27 C and 1.2 V and then held. We choose it by successive approximation, as a
+production trim would: from the top bit down, each bit is kept where the -3 dB
+cutoff with it stays at or under the trim target, and the code found is then
+compared with the code above it, so the nearer of the two to the target is taken.
+That is five measurements at the most, and the cutoffs tried must rise with the
+code. The trim target is 99.3 Hz, 0.7% under 100 Hz, because from 27 C and 1.2 V
+the trimmed cutoff moves by -0.7% to slow_cold, 0 to typical and +2.8% to
+fast_hot, and 0.7% is their mean.
 
-icefall/trim.py does this in the trim bench. It runs benches/tune.sp at 27 C and
-1.2 V at the corner's process, picks the code, and then runs the response at the
-corner with that code held. The last whole run chose code 6 at typical, code 8 at
+icefall/trim.py does this in the trim bench. It runs benches/response.sp at 27 C
+and 1.2 V at the corner's process for each code tried, picks the code, and then
+runs the response at the corner with that code held. Row cutoff_mismatch runs the
+same search on each of ten mismatch samples a corner. The last whole run chose code 6 at typical, code 8 at
 slow_cold and code 4 at fast_hot.
 
 ## Model
