@@ -320,6 +320,110 @@ fast_hot. The figures are from the code sweep record and the whole sign-off run.
   different points. We have not run the tune bench with a longer transient yet.
   The code_step rows have 0.35% or more to spare.
 
+Trimmed cutoff over mismatch at fast_hot
+----------------------------------------
+
+Over 12 fixed-seed mismatch samples at fast_hot, each trimmed on its own at 27 C
+and 1.2 V, the trimmed cutoff ran from 103.0 to 109.5 Hz on the follower bias
+block, and the drift from each die's trim point over temperature alone from 1.3%
+(sample 3) to 6.1% (sample 11). We probed samples 3 and 11 and the nominal die at
+their codes, at the trim point, at 70 C and 1.2 V and at the corner, and then took
+the mismatch off one group of devices at a time. The kit's mismatch switch skips a
+device's random draws and so moves every later device's draw, so these runs used a
+copy of the kit's models that scales each device's draws to zero instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mismatch removed from
+     - Sample 11, drift over temperature
+     - Sample 3, drift over temperature
+   * - Nothing
+     - 6.12%
+     - 1.45%
+   * - Turnaround pair, master, reference, DAC, followers, switches (each)
+     - 5.95 to 6.15%
+     - 1.35 to 1.52%
+   * - Bank legs
+     - 4.88%
+     - 1.68%
+   * - gm_cell bias mirrors
+     - 4.31%
+     - 2.92%
+   * - Legs and gm_cell mirrors
+     - 3.35%
+     - 3.15%
+   * - Every transistor (the nominal die at the same code)
+     - 2.84%
+     - 4.32%
+
+- Cause. Threshold mismatch gives each stage a current error of ΔVt/(n UT) in
+  weak and moderate inversion, and that error shrinks by 13 to 16% from 27 to
+  70 C as UT grows. The trim cancels the whole error at 27 C, so at 70 C the
+  cutoff comes back by about a fifth of what the trim corrected. Over the 12
+  samples the excess drift is about -0.185 times the untrimmed cutoff's mismatch
+  error at 27 C (correlation -0.91). The IFLF core amplifies single stage errors
+  by -1.5 to +2.2, so they add instead of cancelling.
+- The dominant devices are the gm_cell bias mirrors in the integrator (0.3 x 100 um
+  PMOS diode and tails) and the small NMOS legs of the bank (INT3's first stage
+  alone puts sample 11's cutoff 2.9% low). The same devices set the untrimmed
+  spread. The turnaround pair, the master's triode cascode, the followers' gate
+  current and the DAC leak are common to every die and move the drift by 0.17% or
+  less between dies.
+- Consequence. A flat bank removes the common part of the drift but not the
+  die-to-die part. That needs more gate area or stronger inversion in the gm_cell
+  mirrors, which are drawn, and in the small legs.
+
+Bias block with rail servos
+---------------------------
+
+The follower bias block lifted each mirror's sources on a diode rail and drove
+its gate line with an NMOS follower from the input drain. The follower's Vgs
+shrinks at fast_hot, where the master's cascode needs more lift, so the cascode
+ran in triode (legs 2.1 to 3.0% high), and the reference follower drew 3.5% of
+Iref as gate current. In the bias block bench the bank rose 3.3% against Iref
+from 27 C and 1.2 V to fast_hot at code 4.
+
+- Fix. One static gate line for every bank device and a servo on each source
+  rail. The reference servo holds the iref pin 0.12 V above vcm, where the
+  reference cascode saturates, and the master servo holds the master's drain at the
+  turnaround diode's level. The servo inputs are small NMOS gates at low Vgs, so
+  they draw no counted current. Each servo's output drives a rail sink, so the
+  rail can rise until the bank turns off when Iref is lost.
+- Result in the bias block bench. Leg errors against their ratios are within
+  0.07% at typical and slow_cold and 0.94% at fast_hot (3.05% before), and the
+  DAC's master current is within 1.9% of its ideal at every corner (4.9% before at
+  fast_hot).
+
+Failures met on the way, each in scratch copies of the bias block alone:
+
+- A PMOS turnaround pair of 100 um length lost 2.8% (2 x 100 um) to 4.7%
+  (4 x 100 um) of its current at fast_hot to the gate current of its own large
+  gates, and 1.9 to 2.5% at typical. At L = 40 um the pair loses under 0.9% at
+  every corner and drifts 0.06% from 27 to 70 C at the fast process.
+- PMOS copies of 0.15 um fingers off a turnaround of 1 um fingers gave 2.4 times
+  their ratio at fast_hot. Every copy now has the turnaround's finger width.
+- Wide, short rail sinks leaked tens of nanoamps at fast_hot with their gates at
+  vss, so the servo lost its range and the bank ran at 4.8 times its current.
+  The sinks are now 400 um and 200 um long.
+- Servo tails taken from long 0.15 x 1000 um NMOS lost most of their bias to gate
+  current at 0.2 V of Vgs. The tails are now 50 um long.
+- With too little sink range, the reference servo saturated at slow_cold, the pin
+  rose and the start-up kicks stayed on, a second stable state at half the bank
+  current. The sinks now have two to three times the range that the rails need.
+- The servo tails follow the DAC current, so a rise of the reference current
+  raises them and pulls its own rail down, a positive path as fast as the loop.
+  The reference loop had 13 to 15 degrees of phase margin at typical. A 5 pF
+  filter on the tails' line gives 55 to 62 degrees.
+- A strong kick into the gate line made the slow_cold start-up too stiff for the
+  simulator (timestep too small at 6.4 ms). A longer kick device settles it in
+  8.9 ms.
+- Newton's method finds the operating point of the bias block alone at every
+  corner at code 8, and of the whole filter at typical and fast_hot, but not of
+  the whole filter at slow_cold. The benches keep the 20 ms transient, which is
+  settled: at slow_cold a 150 ms transient moves the response bench's cutoff from
+  99.585 to 99.596 Hz.
+
 Recorded attempts at missed rows
 ================================
 
