@@ -314,11 +314,12 @@ At code 8 at slow_cold the tune bench gives a cutoff of 97.16 Hz, while the
 response and trim benches give 96.24 Hz. They agree within 0.01 Hz at typical and
 fast_hot. The figures are from the code sweep record and the whole sign-off run.
 
-- Open. Both decks take their operating point from a 20 ms transient, and at
-  slow_cold that transient leaves INT3's outputs short of their rest (see the
-  stability bench entry), so the two decks may start their AC runs from slightly
-  different points. We have not run the tune bench with a longer transient yet.
-  The code_step rows have 0.35% or more to spare.
+- Not found in the follower design. In the rail-servo design the two benches agree
+  at slow_cold, 99.60 Hz at code 8 in the tune bench and 99.58 Hz in the response
+  bench. There, start-up kicks of two devices in series first left a floating node
+  whose charge chose between two operating points 1% apart. The tune bench landed
+  on the other one and its steps swung from 2.3 to 4.5%. Each kick is now one
+  device.
 
 Trimmed cutoff over mismatch at fast_hot
 ----------------------------------------
@@ -417,12 +418,28 @@ Failures met on the way, each in scratch copies of the bias block alone:
   filter on the tails' line gives 55 to 62 degrees.
 - A strong kick into the gate line made the slow_cold start-up too stiff for the
   simulator (timestep too small at 6.4 ms). A longer kick device settles it in
-  8.9 ms.
+  8.9 ms. The pins bench's code change from 9 to 0 at slow_cold then stopped the
+  same way at 45 ms, on the gate line. Without the gate kick, with a gate diode of
+  twice the width, or with 2 pF on the gate line it ran through. We keep the kick
+  and add the 2 pF, which moves no operating point.
 - Newton's method finds the operating point of the bias block alone at every
   corner at code 8, and of the whole filter at typical and fast_hot, but not of
   the whole filter at slow_cold. The benches keep the 20 ms transient, which is
   settled: at slow_cold a 150 ms transient moves the response bench's cutoff from
   99.585 to 99.596 Hz.
+
+Still open in the bias block bench at the three corners (commit 4106cb3):
+
+- The bank rings after a step. It overshoots a 10% Iref step by 42 to 57% and a
+  code step by 25 to 41%, where the follower design overshot by under 2% and 11%.
+  Each servo loop alone keeps 55 deg or more in the stability bench, so the rest
+  comes from the two loops in series and the tails' filter. In scratch copies at
+  typical, a 10 pF filter cut the overshoot of a 2% Iref step from 54 to 36%, and
+  8 pF on the iref pin as well to 31%. Not landed, since the rows hold and the
+  ringing settles to 5% of the step within 1.04 ms at typical and 0.98 ms at
+  slow_cold (scratch runs of a 2% Iref step).
+- The DAC off switches still leak 6.45% of a unit at fast_hot at code 0 by gate
+  tunnelling, as before.
 
 Recorded attempts at missed rows
 ================================
@@ -497,6 +514,123 @@ typical with code 6. At fast_hot the drift from the trim point to the corner is
 still 6.2%, but the trim point itself fell from 99.96 to 98.10 Hz. The row is met
 with 0.8 Hz to spare, and that margin rests on where code 4 lands.
 
+6. The rail servos (Bias block with rail servos), trimmed at 100 Hz. The drift
+   from the trim point at fast_hot fell to 2.8%, but code 4 landed at 101.81 Hz, so
+   the whole run gave 104.68 Hz at fast_hot, 99.58 Hz at slow_cold and 101.08 Hz at
+   typical. Met, with less spare than before, and our own 96 to 104 Hz row missed.
+7. The same with the trim aimed at 99.3 Hz, which centres the mean drift of the
+   three corners. The whole run gives 100.68 Hz at fast_hot with code 3, 99.58 Hz
+   at slow_cold with code 8 and 101.08 Hz at typical with code 6. Met, and
+   cutoff_spare met.
+
+Trim split
+~~~~~~~~~~
+
+The trim bench's split at each corner, from its printed figures. The follower
+design's figures come from trim runs on commit e53862f, the rail servos' from
+their whole sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Design
+     - Code
+     - At the trim point
+     - Corner's temperature, 1.2 V
+     - 27 C, corner's supply
+     - At the corner
+     - Drift
+   * - fast_hot
+     - Followers
+     - 4
+     - 98.10 Hz
+     - 101.92 Hz
+     - 99.46 Hz
+     - 104.20 Hz
+     - +6.2%
+   * - fast_hot
+     - Rail servos
+     - 3
+     - 97.79 Hz
+     - 99.36 Hz
+     - 98.52 Hz
+     - 100.68 Hz
+     - +3.0%
+   * - slow_cold
+     - Followers
+     - 8
+     - 98.83 Hz
+     - 98.44 Hz
+     - 97.42 Hz
+     - 96.24 Hz
+     - -2.6%
+   * - slow_cold
+     - Rail servos
+     - 8
+     - 100.26 Hz
+     - 100.32 Hz
+     - 99.49 Hz
+     - 99.58 Hz
+     - -0.7%
+   * - typical
+     - Followers
+     - 6
+     - 98.89 Hz
+     - 98.88 Hz
+     - 98.88 Hz
+     - 98.88 Hz
+     - 0
+   * - typical
+     - Rail servos
+     - 6
+     - 101.08 Hz
+     - 101.08 Hz
+     - 101.08 Hz
+     - 101.08 Hz
+     - 0
+
+At fast_hot the temperature alone now moves the cutoff by +1.6% and the supply
+alone by +0.7%. The bias block alone rises 0.28% from 27 C and 1.2 V to fast_hot at
+code 8 (scratch operating points of the bias block), so most of the rest is the
+core: +1.05% over temperature with ideal PTAT currents (case C1 of the design
+review) and the gm_cell's supply term, which is not cut. The bank does not fall with
+temperature as the plan allows. The trim target takes up the mean instead.
+
+Cutoff over mismatch
+--------------------
+
+The locked row cutoff_mismatch asks for 95 to 105 Hz over 10 mismatch samples a
+corner, each trimmed on its own. Figures are from whole sign-off runs.
+
+1. The follower design (design review, D8): 103.0 to 109.5 Hz over 12 samples at
+   fast_hot, from a run outside the row.
+2. The rail servos, trimmed at 100 Hz: 95.25 to 105.02 Hz, missed at fast_hot
+   sample 7.
+3. The rail servos, trimmed at 99.3 Hz: 96.46 to 104.69 Hz. Met, with 0.31 Hz to
+   spare at fast_hot sample 4. The die-to-die drift (Trimmed cutoff over mismatch
+   at fast_hot) is still there.
+
+Margins that fell
+-----------------
+
+Three figures of binding rows have less spare in the whole run of the rail-servo
+design than in the follower design's.
+
+- Supply rejection, 52.80 dB at slow_cold sample 19 against 53.36 dB. The kit draws
+  every device's mismatch in netlist order, and the bias block comes before the
+  integrators, so a new bias block gives every integrator device another draw for
+  the same sample number. The figure is set by the integrators (Supply rejection,
+  above). The 100-sample record of the rail-servo design is in the Mismatch section
+  of the crossings note.
+- Code step over mismatch, 4.03% at typical sample 7 against 3.89%. The same
+  renumbering of the draws applies, and the nominal code step fell from 4.15 to
+  3.48%, but we have not run more samples to tell a new draw from a change of the
+  design.
+- Power, 53.4 nW at typical against 45.6 nW. The bias block bench gives the bias
+  block's own supply current at typical as 15.3 nA against 9.3 nA before, for the
+  servos, their tails and the bias lines. The plan's target is 60 nW.
+
 Reference loss at fast_hot
 --------------------------
 
@@ -522,6 +656,12 @@ carries current there. The master's Vgs goes from -49 mV to -59 mV, and a bank
 unit at fast_hot keeps about three quarters of its current for that step. Turning the bank off
 needs about -150 mV, so the gate line needs a sink that grows when Iref is lost,
 or a servo with range below its nominal point.
+
+4. The rail servos (Bias block with rail servos). With Iref cut the pin falls, the
+   reference servo's sink turns off and its rail rises until the bank stops. The
+   whole sign-off run gives 19.1% at fast_hot, 1.2% at typical and 0.1% at
+   slow_cold. Met. The rest at fast_hot is the rail sinks' leakage with their
+   gates at vss.
 
 Headroom
 --------
@@ -550,6 +690,13 @@ on the cascodes of the INT1 legs (147 mV of Vds against a bar of 144 mV). Typica
 keeps 0.2 mV and fast_hot reads -149.8 mV on the master's cascode. At fast_hot the
 smallest stage diode, INT1's 0.17 nA second stage, keeps 52 mV of margin (71 mV
 before), and the pairs of that stage keep 2.7 mV.
+
+5. The rail servos (Bias block with rail servos). The master's drain sits at the
+   turnaround diode's level, so its cascode saturates, and the rails sit at 0.20
+   to 0.23 V at slow_cold. The whole sign-off run gives 2.8 mV at fast_hot (an
+   integrator device), 20.2 mV at slow_cold (the INT1 legs' cascodes) and 60.2 mV
+   at typical. Met. The servos' own devices are reported apart as
+   servo_margin_mv, which is -127.9 mV at fast_hot on the tails' diode.
 
 Supply rejection
 ----------------

@@ -134,13 +134,13 @@ sign-off run of the present design unless they say otherwise.
      - high
      - Split the drift in the trim bench, then a servo with no NMOS gate on a counted node and the gm_cell's supply sensitivity cut.
      - trim bench (fc_temperature_hz, fc_supply_hz), cutoff at every corner, crossings run
-     - Met, without the servo. The trim bench prints the split. A servo amplifier draft cut the bank's drift to under 1% but was not landed (design log). With the 0.3 um gm_cell mirror of C3 the whole run gives 104.2 Hz at fast_hot, 96.2 Hz at slow_cold and 98.9 Hz at typical. The drift from the trim point at fast_hot is still 6.2%, and the 1 Hz of spare asked for is 0.8 Hz there.
+     - Met. The rail servos of the bias block (design log, Bias block with rail servos) cut the drift from the trim point at fast_hot from 6.2% to 3.0%, and the trim aims at 99.3 Hz. The whole run of the rail-servo design gives 100.7 Hz at fast_hot, 99.6 Hz at slow_cold and 101.1 Hz at typical, inside our own 96 to 104 Hz row. The gm_cell's supply term is not cut.
    * - C2
      - Headroom is -149 mV at fast_hot (master's cascode) and -60 mV at slow_cold (INT1 legs' cascodes).
      - high
      - The C1 servo at fast_hot, room for the INT1 legs' cascodes at slow_cold.
      - headroom bench at every corner, bottom_vds_mismatch_mv
-     - Open at fast_hot. The 0.3 um gm_cell mirror of C3 lifted the stage lines, so the whole run gives 2.6 mV at slow_cold and 0.2 mV at typical, and -149.8 mV at fast_hot on the master's cascode. The bench prints bottom_vds_mismatch_mv. Listed as pending.
+     - Met. The rail servos hold the master's drain at the turnaround diode's level, so the master's cascode saturates. The whole run of the rail-servo design gives 2.8 mV at fast_hot, on an integrator device, and 60.2 mV at typical. The servos' own devices are reported apart as servo_margin_mv (B5 below).
    * - C3
      - Supply rejection is 43.6 dB worst at slow_cold, with the worst at 140 to 160 Hz.
      - medium
@@ -170,7 +170,7 @@ sign-off run of the present design unless they say otherwise.
      - medium
      - A servo with range below code 0, and an iref loss bench.
      - iref_loss bench and row at every corner
-     - Open. The bench gives 72.5% at fast_hot, 6.0% at typical and 0.6% at slow_cold, listed as pending. The servo draft gave 40% at fast_hot, and two switch attempts under the lifted rails 53.8% and 55.4% (design log).
+     - Met. With Iref lost the reference servo lets its rail rise and the bank turns off. The whole run of the rail-servo design gives 19.1% at fast_hot, 1.2% at typical and 0.1% at slow_cold.
    * - V1
      - Stack headroom at slow_cold in the servo plan: the master's cascode at 104 mV and the INT1 legs' cascodes at 60 mV, against 144 mV.
      - high
@@ -212,16 +212,167 @@ sign-off run of the present design unless they say otherwise.
      - medium
      - Take the bias elsewhere.
      - scratch operating points
-     - Taken into the draft (tails from Iref). The present design has no device on vcm but the integrators' gates.
+     - Taken into the draft (tails from Iref). The rail-servo design puts the reference servo's set input and the two start-up kicks on vcm. They draw 2.8 pA from vcm at fast_hot and 0.25 pA at typical (scratch operating point of the bias block).
    * - V8
      - Bias start-up of 23 to 73 ms, slew and leakage limited.
      - medium
      - Follows V2 and V3.
      - startup bench
-     - The present design starts within 12.4 ms at slow_cold (startup row).
+     - The rail-servo design starts within 8.9 ms at slow_cold (startup row).
    * - V9
      - The power budget line for the bias is out of date.
      - low
      - Update it.
      - power bench
-     - The present design gives 45.6 nW at typical.
+     - The rail-servo design gives 53.4 nW at typical, against 45.6 nW for the follower design.
+
+Review of the built specification, and of the plan after it
+===========================================================
+
+The built design was run whole in a clean clone, the README's commands were tried
+in a fresh clone, and a trim run over mismatch was made at the three corners
+(D1 to D8). The plan's section on the bias block, the order select and the forms
+was then worked through by a reviewer with small models of the IFLF equations and
+the design script (M1 and the cases on the later work, which belong to the order
+select and the forms). Status names the whole sign-off run of the rail-servo design
+(Results in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 22 16 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Covered by
+     - Status
+   * - D1
+     - In a fresh clone with an empty HOME the README's main job stopped, because only ``make gds`` drew the integrator.
+     - high
+     - The main job builds what it needs.
+     - the README's two commands in a fresh clone with an empty HOME
+     - Fixed. Every Makefile target that simulates depends on build/gds/integrator.gds, which a file rule draws.
+   * - D2
+     - Every row reads on the schematic, because the bias block has no layout.
+     - high
+     - Draw the bias block and list it with its layout.
+     - the whole run's table
+     - Open. The bias block is not drawn yet and stands in the pending list as bias_layout.
+   * - D3
+     - The datasheet opened by saying it was not finished, and R4 still said the cutoff was missed.
+     - low
+     - Say what is true now.
+     - reading
+     - Fixed.
+   * - D4
+     - Thin margins where the bias block acts: cutoff 104.2 Hz at fast_hot, code step 4.15% at slow_cold, slope -29.65 dB/dec, servo phase margin 46.6 deg.
+     - high
+     - The drift budget of M1, our own 96 to 104 Hz row, and no margin smaller than before.
+     - cutoff, cutoff_spare, code_step, slope, servo_stability
+     - Met for these rows: cutoff 99.6 to 101.1 Hz, code step 3.48%, slope -29.48 dB/dec, servo phase margin 54.8 deg. Three figures have less spare than before and are explained in the design log: the supply rejection (52.8 dB against 53.4 dB), the code step over mismatch (4.03% against 3.89%) and the power (53.4 nW against 45.6 nW).
+   * - D5
+     - Every filter bench took its operating point from ngspice's transient fallback, because the bias had a dead state.
+     - medium
+     - A bias that DC analysis solves, or a statement in each AC bench of how it knows that its point has settled.
+     - the whole run's notes, startup
+     - Partly. The bias has no dead state with Iref present, and Newton's method solves the whole filter at typical and fast_hot, but not at slow_cold. The AC benches keep their 20 ms transient and state that a 150 ms transient moves the slow_cold cutoff by 0.013%.
+   * - D6
+     - Headroom and reference loss stayed open after four and three attempts.
+     - medium
+     - Take them into the bias redesign.
+     - headroom, iref_loss
+     - Met: 2.8 mV and 19.1% at worst.
+   * - D7
+     - The master servo's 25 pF Miller capacitor was a fifth of the integrators' MIM area.
+     - low
+     - Size the compensation from the new loop.
+     - servo_stability
+     - Fixed. 4 pF on the iref pin, 4 pF on the master's drain and 5 pF on the servo tails' line, 13 pF in all, for 54.8 deg or more.
+   * - D8
+     - Over 12 mismatch samples at fast_hot, 9 trimmed dies ended above 105 Hz, with a drift from the trim point of 1.3 to 6.1% by die.
+     - high
+     - The cutoff row over 10 samples a corner, with the cause found.
+     - cutoff_mismatch
+     - Met: 96.5 to 104.7 Hz over 30 samples. The cause is the threshold mismatch of the gm_cell bias mirrors and the small bank legs (design log). It is not removed, so fast_hot keeps 0.3 Hz of spare over mismatch.
+   * - M1
+     - The drift budget did not add up at fast_hot: half a code step is 1.92% at code 4, and the core alone rises 1.5 to 2.0%.
+     - high
+     - A bank flat over supply, the gm_cell's supply term cut, a bank that may fall 0.5 to 1% with temperature, and a 96 to 104 Hz row.
+     - the trim bench's split at each corner, cutoff_spare
+     - Met for the row by a flat bank and the trim target. The bank alone rises 0.3% at fast_hot from 27 C and 1.2 V at code 8 and the gm_cell's supply term is not cut, so the drift from the trim point is +3.0% at fast_hot. The 99.3 Hz trim target centres it (design log, Trim split).
+
+Review of the rail-servo bias block
+===================================
+
+The plan of the rail-servo bias block and its draft netlist were given with the
+specification to a reviewer who had no part in them, who worked seven cases through
+them with small ngspice runs of the bias block alone, each stage diode as its leg's
+load. Status names the committed design and the run that covers each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 22 16 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - With Iref lost at fast_hot the draft kept 84 to 91% of its supply current. Its short, wide rail sink carried the DAC's current with its gate at vss, so the DAC, turnaround and gate line sustained themselves.
+     - high
+     - Rail sinks that turn off at fast_hot.
+     - iref_loss at every corner
+     - Fixed. Sinks of 400 and 200 um length. 19.1% at fast_hot, 1.2% at typical, 0.1% at slow_cold. The bank returns by itself when Iref comes back (scratch run of the bias block).
+   * - B2
+     - The reference servo had 36 to 46 deg of phase margin at most codes and corners.
+     - high
+     - More capacitance on the pin or less gm, and a look at the other poles.
+     - servo_stability
+     - Fixed. The cause was the servo tails following the DAC current, a positive path as fast as the loop. A 5 pF filter on the tails' line gives 54.8 to 61.7 deg.
+   * - B3
+     - The master servo had 41 to 50 deg at typical and fast_hot.
+     - medium
+     - As B2.
+     - servo_stability
+     - Fixed. 66 to 74 deg with smaller loads in the servo and 4 pF on the master's drain.
+   * - B4
+     - At slow_cold the rails sat at 0.08 to 0.13 V, with the reference's and units' Vds at 73 to 95 mV.
+     - medium
+     - Raise the gate line at slow_cold, and the cascode bias.
+     - headroom at slow_cold, bottom_vds_mismatch_mv
+     - Fixed. A weaker gate-line diode and 800 um cascode-bias diodes put the rails at 0.20 to 0.23 V and every bottom device at 153 mV or more at slow_cold (scratch operating point of the bias block).
+   * - B5
+     - At fast_hot the servos' drive diodes, the aux diode and the cascode-bias diodes sat under 4 UT + 50 mV.
+     - medium
+     - Weaker diodes or more current.
+     - headroom at fast_hot
+     - Fixed for the cascode-bias diodes (800 um). The servos' own devices set no copied current, so the headroom bench reports them apart as servo_margin_mv, as it does the CMFB diodes. At fast_hot that figure is -128 mV, on the aux diode.
+   * - B6
+     - Newton's method failed at slow_cold at codes 8 and 15, and ngspice's short fallback returned an unsettled point.
+     - medium
+     - Node hints, or a transient that is shown to settle.
+     - startup, the AC benches' statement
+     - Open for DC analysis at slow_cold. The benches take a 20 ms transient from zero, and a 150 ms one moves the slow_cold cutoff by 0.013%. Stacked start-up kicks left a floating node that chose between two points 1% apart, so each kick is one device.
+   * - B7
+     - At fast_hot and code 0 the bank moved by -0.23% and +0.34% from 1.2 V to 1.08 and 1.32 V.
+     - low
+     - More output impedance in the legs at fast_hot.
+     - trim bench's supply split at fast_hot
+     - Open. The trim bench's split gives +0.74% from the supply alone at fast_hot, core included.
+   * - B8
+     - A 3 sigma offset of the 2 x 100 um turnaround pair moved the bank by about 1.1%.
+     - low
+     - Four times the area, or budget it.
+     - the untrimmed cutoff, code_step_mismatch
+     - Accepted. The pair is now 2 x 40 um, for gate current (design log), so the offset grows to about 1.7% at 3 sigma by area. It is untrimmed only and drifts about 0.15% from 27 to 70 C.
+
+Found sound by the reviewer on the draft: the legs' Vds within 1.3 mV of the master's
+at slow_cold and 0.9 mV at fast_hot; start-up from a 100 us ramp at every corner
+(now 8.9 ms at slow_cold in the startup bench); recovery after Iref returns; gate
+current from the iref pin and the master's drain under 0.01% of their currents; a
+3 sigma servo offset moving the bank by 0.1% at most; supply ripple up to 100 Hz
+reaching the bank at 0.03% per 10 mV. Not run by the reviewer: mismatch combined
+with the other cases, and Monte Carlo of the bank.

@@ -12,6 +12,7 @@
 * GATE LINE
 Xgate_feed gate_line dac_out vdd vdd sg13_lv_pmos w=1u l=40u  $ half the DAC current
 Xgate_diode gate_line gate_line vss vss sg13_lv_nmos w=0.15u l=1000u  $ 0.25 V at fast_hot, 0.36 V at slow_cold
+Xgate_filter gate_line vss cap_cmim w=36.5u l=36.5u  $ 2 pF, without which a code step at slow_cold was too stiff to simulate
 
 * REFERENCE
 Xreference_cascode iref ref_cascode_gate ref_tap vss sg13_lv_nmos w=9u l=10u ng=30  $ one finger a unit
