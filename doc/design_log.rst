@@ -620,9 +620,14 @@ design than in the follower design's.
 - Supply rejection, 52.80 dB at slow_cold sample 19 against 53.36 dB. The kit draws
   every device's mismatch in netlist order, and the bias block comes before the
   integrators, so a new bias block gives every integrator device another draw for
-  the same sample number. The figure is set by the integrators (Supply rejection,
-  above). The 100-sample record of the rail-servo design is in the Mismatch section
-  of the crossings note.
+  the same sample number. The figure was set by the integrators in the follower
+  design (Supply rejection, above). Over 100 samples a corner
+  (``make mismatch MISMATCH_BENCHES=psrr`` on commit 3920cad, before the 2 pF
+  gate-line capacitor) the mean is 65.8, 62.6 and 67.7 dB at typical, slow_cold and
+  fast_hot against 65.9, 61.4 and 67.5 dB for the follower design, but the worst is
+  53.9, 51.3 and 57.3 dB against 55.1, 52.7 and 58.5 dB, and the deviation at
+  slow_cold grew from 4.2 to 5.2 dB. Sample 80 is the worst at every corner. We have
+  not traced it, so a share of the bias block in the spread is not ruled out.
 - Code step over mismatch, 4.03% at typical sample 7 against 3.89%. The same
   renumbering of the draws applies, and the nominal code step fell from 4.15 to
   3.48%, but we have not run more samples to tell a new draw from a change of the
