@@ -4,7 +4,7 @@ icefall-step datasheet
 icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
 EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It runs from
 the chip's 1.2 V logic rail, is trimmed by a 4-bit code to a 100 Hz cutoff and falls
-at -28.0 to -29.7 dB/dec from 100 Hz to 1 kHz. It draws 45.6 nW at typical,
+at -27.9 to -29.5 dB/dec from 100 Hz to 1 kHz. It draws 53.4 nW at typical,
 including its CMFB loops and mirror bank but not the reference current.
 
 The filter is fully differential. Its three OTA-C integrators each hold their output
@@ -115,7 +115,8 @@ Pin characteristics
 
 The pins benches (crossings/icefall_step_pins.toml, ``make pins``) measure what a user
 needs at each pin. They are records outside CI, not sign-off rows. The figures below
-come from ``make pins`` on commit 46a0759 (25 December 2026, 08:54 UTC, signoff 1.6c), on the
+come from ``make pins`` on commit 668f103 (25 December 2026, 14:40 UTC, signoff 1.6c;
+the tree differed from the commit only in README.md and doc/datasheet.rst), on the
 extracted integrators and the bias schematic, with the 10 kOhm source and 1 pF load
 of every other figure. Minimum and maximum are over the three corners, with the
 corner named, and typical is the typical corner.
@@ -130,9 +131,9 @@ corner named, and typical is the typical corner.
      - Maximum
    * - iref
      - Pin voltage at code 8, at rest
-     - 0.387 V (fast_hot)
-     - 0.648 V
-     - 0.867 V (slow_cold)
+     - 0.659 V (fast_hot)
+     - 0.671 V
+     - 0.674 V (slow_cold)
    * - vcm
      - Range swept, over which the next two rows hold
      - 0.50 V
@@ -140,60 +141,59 @@ corner named, and typical is the typical corner.
      - 0.60 V
    * - vcm
      - Cutoff shift over that range, against vcm = 0.55 V
-     - -0.28% (fast_hot)
-     - -0.22%
-     - +0.92% (slow_cold)
+     - -0.41% (slow_cold)
+     - -0.26%
+     - -0.26% (typical)
    * - vcm
      - Output common mode minus vcm over that range
-     - 1.4 mV (slow_cold)
+     - 1.5 mV (slow_cold)
      - 4.5 mV
-     - 10.2 mV (fast_hot)
+     - 10.4 mV (fast_hot)
    * - inp, inn
      - Lower end of the input common-mode range
-     - 0.314 V (slow_cold)
+     - 0.296 V (slow_cold)
      - 0.349 V
-     - 0.446 V (fast_hot)
+     - 0.462 V (fast_hot)
    * - inp, inn
      - Upper end of the input common-mode range
-     - 0.697 V (slow_cold)
+     - 0.693 V (slow_cold)
      - 0.751 V
-     - 0.751 V (fast_hot)
+     - 0.752 V (fast_hot)
    * - outp, outn
      - Output common mode minus vcm, vcm = 0.55 V
      - 1.2 mV (slow_cold)
      - 4.3 mV
-     - 9.9 mV (fast_hot)
+     - 10.2 mV (fast_hot)
    * - outp, outn
      - Swing, peak differential output at 2% THD at 30 Hz
-     - 75.9 mV (slow_cold)
-     - 83.4 mV
-     - 96.9 mV (fast_hot)
+     - 76.2 mV (slow_cold)
+     - 83.7 mV
+     - 97.1 mV (fast_hot)
    * - code0 to code3
      - Switching threshold, pin falling
-     - 0.578 V, 0.54 vdd (slow_cold)
-     - 0.717 V, 0.60 vdd
-     - 0.884 V, 0.67 vdd (fast_hot)
+     - 0.580 V, 0.54 vdd (slow_cold)
+     - 0.721 V, 0.60 vdd
+     - 0.888 V, 0.67 vdd (fast_hot)
    * - code0 to code3
      - Switching threshold, pin rising
-     - 0.586 V, 0.54 vdd (slow_cold)
-     - 0.727 V, 0.61 vdd
-     - 0.896 V, 0.68 vdd (fast_hot)
+     - 0.581 V, 0.54 vdd (slow_cold)
+     - 0.723 V, 0.60 vdd
+     - 0.890 V, 0.67 vdd (fast_hot)
    * - code0 to code3
      - Largest differential output step when the code changes while running, 10 mV input
-     - 0.056 mV (slow_cold)
-     - 0.060 mV
-     - 0.079 mV (fast_hot)
+     - 0.077 mV (typical)
+     - 0.077 mV
+     - 0.123 mV (fast_hot)
    * - code0 to code3
      - Largest output common-mode step when the code changes while running
-     - 3.0 mV (slow_cold)
-     - 3.2 mV
-     - 3.7 mV (fast_hot)
+     - 6.3 mV (slow_cold)
+     - 7.7 mV
+     - 7.7 mV (typical)
 
-
-Over all three corners the input common mode may therefore lie from 0.446 to
-0.697 V, that is from 104 mV under to 147 mV over vcm. The code may change while
+Over all three corners the input common mode may therefore lie from 0.462 to
+0.693 V, that is from 88 mV under to 143 mV over vcm. The code may change while
 the filter runs. The cutoff moves to its new value, while the differential output
-moves by less than 0.1 mV and the output common mode by at most 3.7 mV. The benches
+moves by less than 0.13 mV and the output common mode by at most 7.7 mV. The benches
 work as follows.
 
 - iref and output common mode. The filter rests at code 8 for 10 ms after its
@@ -201,20 +201,19 @@ work as follows.
 - Swing. A 30 Hz sine steps from 60 to 180 mV peak differential input in 20 mV
   steps, two periods each, and the THD and the fundamental of the second period are
   measured. The 2% point lies between two steps by linear interpolation, so the
-  swing is set by distortion, not by clipping. The input at that point is 82.6 mV
-  at slow_cold, 90.3 mV at typical and 104.7 mV at fast_hot.
+  swing is set by distortion, not by clipping. The input at that point is 82.8 mV
+  at slow_cold, 90.5 mV at typical and 104.9 mV at fast_hot.
 - Input common-mode range. The input common mode steps from 300 mV under vcm to
   300 mV over it in 50 mV steps, with vcm at 0.55 V, and each step runs an AC
   analysis. Each end lies where the cutoff first moves by 1% or the 10 Hz gain by
-  0.1 dB from their values at vcm, by linear interpolation between steps. The lower
-  end is set by the cutoff and the upper end by the 10 Hz gain at every corner.
+  0.1 dB from their values at vcm, by linear interpolation between steps.
 - vcm tolerance. vcm steps from 0.50 to 0.60 V in 25 mV steps with the input common
-  mode on vcm. The 10 Hz gain moved by at most 0.031 dB, and the CMFB loops held
-  the output common mode within 10.2 mV of vcm.
+  mode on vcm. The 10 Hz gain moved by at most 0.005 dB, and the CMFB loops held
+  the output common mode within 10.4 mV of vcm.
 - Code thresholds. code3 falls from vdd to vss over 100 ms with the other code pins
   at vss (code 8 to code 0) and rises again over 100 ms. The threshold is the pin
   voltage at which the master current of the bias bank is half way between its
-  code 8 and code 0 values (1.94 and 1.41 nA at typical). Only code3 is swept,
+  code 8 and code 0 values (1.98 and 1.45 nA at typical). Only code3 is swept,
   because the four code pins drive identical inverters and steering switches.
   Drive them at full CMOS levels.
 - Code change while running. With a 10 mV differential input held, the code steps
@@ -222,16 +221,17 @@ work as follows.
   gives the largest departure of each output from its final value over the four
   steps, which was the step from 0 to 15 at every corner.
   The differential output never left a 0.5 mV band around its final value. The
-  output common mode came back within 0.5 mV in at most 1.9 ms, and the 8 to 9 step
-  moved it by at most 0.22 mV.
+  output common mode came back within 0.5 mV in at most 1.7 ms, and the 8 to 9 step
+  moved it by at most 0.53 mV. The bias bank's servos ring after a step (design
+  log), so these common-mode steps are about twice the follower design's.
 
 Results
 -------
 
 The table is copied from spec/table.md of the last whole sign-off run, made on
-25 December 2026 on commit 46a0759 with signoff 1.6c
-(``signoff run signoff/icefall_step.toml``). Its verdict was SIGNOFF OPEN, with 18
-of 20 spec items met and the three planted faults caught. In every
+25 December 2026 on commit 668f103 with signoff 1.6c
+(``signoff run signoff/icefall_step.toml``). Its verdict was SIGNOFF PASS, with 22
+of 22 spec items met and the three planted faults caught. In every
 transistor row the three integrators ran as extracted by Magic from the drawn
 layout and the bias block, which is not drawn, as its schematic, so signoff labels
 the figures "on the schematic". The Netlist column says which netlist each figure
@@ -251,181 +251,191 @@ mismatch samples, over its samples.
    * - cutoff
      - -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held
      - at least 95 Hz, at most 105 Hz
-     - 104.2 Hz
-     - fast_hot
+     - 101.08 Hz
+     - typical
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - cutoff_mismatch
+     - -3 dB cutoff over mismatch, each sample with its own code chosen at 27 C and 1.2 V, then held
+     - at least 95 Hz, at most 105 Hz
+     - 104.05 Hz
+     - fast_hot sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - slope
      - least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed
      - at least -30.3 dB/dec, at most -24.3 dB/dec
-     - -29.65 dB/dec
+     - -29.48 dB/dec
      - slow_cold
      - met on the schematic
      - extracted integrators, bias schematic
    * - function_typical
      - -3 dB cutoff at the nominal code, untrimmed
      - at least 102 Hz, at most 114 Hz
-     - 106.27 Hz
+     - 108.44 Hz
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - passband
      - differential gain at 10 Hz, untrimmed
      - at least -1 dB, at most 1 dB
-     - -0.20327 dB
+     - -0.20198 dB
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - psrr
      - supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch
      - at least 40 dB
-     - 53.355 dB
-     - slow_cold sample 19
+     - 53.9 dB
+     - slow_cold sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - psrr_stretch
      - stretch goal for the supply rejection
      - at least 55 dB
-     - 53.355 dB
-     - slow_cold sample 19
+     - 53.9 dB
+     - slow_cold sample 1
      - missed on the schematic (stretch)
      - extracted integrators, bias schematic
    * - thd
      - THD at 30 Hz and 60 mV peak differential
      - at most 2 %
-     - 0.42496 %
+     - 0.42125 %
      - fast_hot vin_peak=0.06
      - met on the schematic
      - extracted integrators, bias schematic
    * - thd_stretch
      - THD at 30 Hz and 100 mV peak differential
      - at most 2 %
-     - 4.1694 %
+     - 4.136 %
      - slow_cold vin_peak=0.1
      - missed on the schematic (stretch)
      - extracted integrators, bias schematic
    * - noise
      - input-referred noise from 0.5 to 100 Hz, from .noise
      - at most 100 uVrms
-     - 60.444 uVrms
+     - 59.992 uVrms
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - power
      - mean supply power from a transient, CMFB and mirror bank included, reference current excluded
      - at most 150 nW
-     - 45.554 nW
+     - 53.433 nW
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_range_low
      - cutoff at code 0 against the nominal code
      - at most -20 %
-     - -24.807 %
+     - -26.157 %
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_range_high
      - cutoff at code 15 against the nominal code
      - at least 20 %
-     - 22.596 %
+     - 23.18 %
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_step
      - largest cutoff step between neighbouring codes, as a share of the nominal cutoff
      - at most 4.5 %
-     - 4.1525 %
-     - slow_cold
+     - 3.4823 %
+     - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_step_mismatch
      - largest cutoff step between neighbouring codes over mismatch
      - at most 4.5 %
-     - 3.8911 %
-     - typical sample 5
+     - 4.0837 %
+     - typical sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - cmfb_stability
      - worst phase margin of the three CMFB loops
      - at least 45 deg
-     - 72.873 deg
+     - 72.739 deg
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - startup
      - time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values
      - at most 100 ms
-     - 12.364 ms
+     - 9.4931 ms
      - slow_cold
      - met on the schematic
      - extracted integrators, bias schematic
    * - model
      - largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz
      - at most 1 dB
-     - 0.078534 dB
+     - 0.078345 dB
      - fast_hot
      - met on the schematic
      - Verilog-A model beside the extracted integrators and bias schematic
+   * - cutoff_spare
+     - -3 dB cutoff after the trim of row cutoff, with 1 Hz to spare on each side of the specification's window
+     - at least 96 Hz, at most 104 Hz
+     - 101.08 Hz
+     - typical
+     - met on the schematic
+     - extracted integrators, bias schematic
    * - headroom
-     - smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest
+     - smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own, from a transient at rest
      - at least 0 mV
-     - -149.8 mV
+     - 2.7875 mV
      - fast_hot
-     - missed on the schematic
+     - met on the schematic
      - extracted integrators, bias schematic
    * - psrr_goal
      - supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch
      - at least 46 dB
-     - 53.355 dB
-     - slow_cold sample 19
+     - 53.9 dB
+     - slow_cold sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - servo_stability
-     - worst phase margin of the two bias follower servo loops at codes 0, 8 and 15
+     - worst phase margin of the two bias rail servo loops at codes 0, 8 and 15
      - at least 45 deg
-     - 46.566 deg
-     - typical
+     - 54.834 deg
+     - slow_cold
      - met on the schematic
      - extracted integrators, bias schematic
    * - iref_loss
      - supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code
      - at most 33.3 %
-     - 72.485 %
+     - 19.086 %
      - fast_hot
-     - missed on the schematic
+     - met on the schematic
      - extracted integrators, bias schematic
    * - model_cutoff
      - -3 dB cutoff of the Verilog-A model at the nominal code, untrimmed, with its parameters from block benches
      - at least 102 Hz, at most 114 Hz
-     - 106.78 Hz
+     - 108.98 Hz
      - typical
      - met on the schematic
      - Verilog-A model beside the extracted integrators and bias schematic
 
-Open rows
----------
+Not built yet
+-------------
 
-Each row below stands in signoff/pending with its reason, and no release is cut
-while one does.
+No row is open. signoff/pending lists what the specification's later work still
+needs, and no release is cut while it does.
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - Figure in the last whole run
-     - Reason
-   * - headroom (our own row)
-     - -149.8 mV at fast_hot, extracted integrators and bias schematic
-     - The master's cascode in the bias block runs in triode at fast_hot. The row
-       is met at slow_cold with 2.6 mV and at typical with 0.2 mV. Four attempts
-       are recorded in the design log, under Headroom.
-   * - iref_loss (our own row)
-     - 72.5% at fast_hot, extracted integrators and bias schematic
-     - With Iref cut, the master's gate line stays one follower Vgs under the
-       master's drain, so the bank's Vgs moves only from -49 to -59 mV and the
-       bank keeps most of its current. Three attempts are recorded in the design
-       log, under Reference loss at fast_hot.
+   * - Item
+     - State
+   * - bias_layout
+     - The bias block is not drawn, so every figure reads on the schematic.
+   * - order_select
+     - The order select for alpha 0.3 is not built.
+   * - cascade_form
+     - The order-2.5 cascade is not built.
+   * - highpass_form
+     - The high-pass form is not built.
 
 Plots
 -----
@@ -440,9 +450,9 @@ The trim bench at each corner, with the code that its search at 27 C and 1.2 V
 chose, on the extracted integrators and the bias schematic. The grey band is the
 95 to 105 Hz window of row cutoff. ``make datasheet_plots`` writes the plot from its
 own run of the trim and noise benches (``signoff sim signoff/icefall_step.toml trim
-noise``), made on 25 December 2026 at 08:41 UTC on commit 46a0759 with signoff 1.6c.
-That run chose the same codes and gave the same cutoffs as the last whole run
-(98.9, 96.2 and 104.2 Hz).
+noise``), made on 25 December 2026 at 14:46 UTC on commit 668f103 with signoff 1.6c,
+with only documents changed in the tree. That run chose the same codes and gave the
+same cutoffs as the last whole run (101.1, 99.6 and 100.7 Hz).
 
 Input noise density
 ~~~~~~~~~~~~~~~~~~~
@@ -529,16 +539,16 @@ code 8, and compares the model's magnitude with the transistors' from 10 Hz to
      - Transistor cutoff
    * - typical
      - 0.033 dB
-     - 106.78 Hz
-     - 106.27 Hz
+     - 108.98 Hz
+     - 108.44 Hz
    * - slow_cold
-     - 0.018 dB
-     - 96.28 Hz
-     - 96.24 Hz
+     - 0.017 dB
+     - 99.80 Hz
+     - 99.58 Hz
    * - fast_hot
-     - 0.079 dB
-     - 120.45 Hz
-     - 119.42 Hz
+     - 0.078 dB
+     - 121.65 Hz
+     - 120.58 Hz
 
 The parameters below are copied from model_parameters.spice of each corner's model
 bench in that run. Every tail current comes from the bias bank at code 8 in the
@@ -556,49 +566,49 @@ integrator bench at 1 Hz.
      - fast_hot
    * - INT1 stage 1 tail
      - nA
-     - 2.317
-     - 2.114
-     - 2.629
+     - 2.366
+     - 2.169
+     - 2.666
    * - INT1 stage 2 tail
      - nA
-     - 0.161
-     - 0.148
-     - 0.195
+     - 0.164
+     - 0.152
+     - 0.197
    * - INT1 stage 3 tail
      - nA
-     - 2.317
-     - 2.114
-     - 2.629
+     - 2.366
+     - 2.169
+     - 2.666
    * - INT2 stage 1 tail
      - nA
-     - 0.369
-     - 0.339
-     - 0.430
+     - 0.377
+     - 0.347
+     - 0.435
    * - INT2 stage 2 tail
      - nA
-     - 0.508
-     - 0.466
-     - 0.587
+     - 0.519
+     - 0.477
+     - 0.594
    * - INT2 stage 3 tail
      - nA
-     - 0.856
-     - 0.784
-     - 0.980
+     - 0.874
+     - 0.803
+     - 0.992
    * - INT3 stage 1 tail
      - nA
-     - 0.508
-     - 0.466
-     - 0.587
+     - 0.519
+     - 0.477
+     - 0.594
    * - INT3 stage 2 tail
      - nA
-     - 0.508
-     - 0.466
-     - 0.587
+     - 0.519
+     - 0.477
+     - 0.594
    * - INT1 stage 1 slope factor n
      - 
-     - 1.225
-     - 1.230
-     - 1.223
+     - 1.226
+     - 1.231
+     - 1.224
    * - INT1 stage 2 slope factor n
      - 
      - 1.168
@@ -606,33 +616,33 @@ integrator bench at 1 Hz.
      - 1.211
    * - INT1 stage 3 slope factor n
      - 
-     - 1.225
-     - 1.230
-     - 1.223
+     - 1.226
+     - 1.231
+     - 1.224
    * - INT2 stage 1 slope factor n
      - 
      - 1.173
-     - 1.180
+     - 1.181
      - 1.189
    * - INT2 stage 2 slope factor n
      - 
      - 1.177
-     - 1.184
+     - 1.185
      - 1.187
    * - INT2 stage 3 slope factor n
      - 
-     - 1.186
+     - 1.187
      - 1.194
      - 1.190
    * - INT3 stage 1 slope factor n
      - 
      - 1.177
-     - 1.184
+     - 1.185
      - 1.187
    * - INT3 stage 2 slope factor n
      - 
      - 1.177
-     - 1.184
+     - 1.185
      - 1.187
    * - Node 1 capacitance a side
      - pF
@@ -651,24 +661,23 @@ integrator bench at 1 Hz.
      - 18.66
    * - Node 1 output conductance a side
      - nS
-     - 0.260
-     - 0.240
-     - 0.347
+     - 0.264
+     - 0.246
+     - 0.351
    * - Node 2 output conductance a side
      - nS
-     - 0.109
-     - 0.099
-     - 0.178
+     - 0.111
+     - 0.101
+     - 0.180
    * - Node 3 output conductance a side
      - nS
-     - 0.068
-     - 0.006
+     - 0.070
+     - 0.060
      - 0.138
-
 
 In the same run the faults check applied tests/faults/short_int3_leg.patch, a
 shortened INT3 bank leg, and the model's untrimmed cutoff at typical fell to
-83.33 Hz, outside the 102 to 114 Hz of our own row model_cutoff, so the model
+84.96 Hz, outside the 102 to 114 Hz of our own row model_cutoff, so the model
 follows a fault in the circuit.
 
 Using the filter
@@ -694,8 +703,12 @@ Choosing the code
 The cutoff scales with (22 + code)/30. Code 8 is nominal, each step moves the
 cutoff by about 3.3% of nominal, and codes 0 and 15 move it by -24.8% to -27.6%
 and +22.6% to +24.3% over the corners (rows code_range_low and code_range_high).
-We choose the code once per die at 27 C and 1.2 V, as the code whose measured
--3 dB cutoff lies nearest to 100 Hz, and then hold it. icefall/trim.py does the
-same on the transistors in the trim bench. The last whole run chose code 6 at
-typical, 8 at slow_cold and 4 at fast_hot, and the cutoff then held 98.9, 96.2
-and 104.2 Hz at the three corners.
+We choose the code once per die at 27 C and 1.2 V and then hold it. The trim
+target is 99.3 Hz at 27 C and 1.2 V, 0.7% under 100 Hz, because from there the
+trimmed cutoff moves by about -0.7% to slow_cold, 0 to typical and +2.8 to 3.0% to
+fast_hot, and 0.7% is about their mean. The search is a successive approximation over the four bits,
+each kept where the cutoff stays at or under the target, and the nearer of the code
+found and the code above it is taken. icefall/trim.py does the same on the
+transistors in the trim bench. The last whole run chose code 6 at typical, 8 at
+slow_cold and 3 at fast_hot, and the cutoff then held 101.1, 99.6 and 100.7 Hz at
+the three corners, and 97.5 to 104.1 Hz over ten mismatch samples a corner.

@@ -433,7 +433,9 @@ Still open in the bias block bench at the three corners (commit 4106cb3):
 - The bank rings after a step. It overshoots a 10% Iref step by 42 to 57% and a
   code step by 25 to 41%, where the follower design overshot by under 2% and 11%.
   Each servo loop alone keeps 55 deg or more in the stability bench, so the rest
-  comes from the two loops in series and the tails' filter. In scratch copies at
+  comes from the two loops in series and the tails' filter. In the pins benches the
+  output common mode now moves by up to 7.7 mV on a code change from 0 to 15,
+  against 3.7 mV before. In scratch copies at
   typical, a 10 pF filter cut the overshoot of a 2% Iref step from 54 to 36%, and
   8 pF on the iref pin as well to 31%. Not landed, since the rows hold and the
   ringing settles to 5% of the step within 1.04 ms at typical and 0.98 ms at
@@ -528,7 +530,7 @@ Trim split
 
 The trim bench's split at each corner, from its printed figures. The follower
 design's figures come from trim runs on commit e53862f, the rail servos' from
-their whole sign-off run.
+their whole sign-off run on commit 668f103.
 
 .. list-table::
    :header-rows: 1
@@ -608,19 +610,24 @@ corner, each trimmed on its own. Figures are from whole sign-off runs.
 2. The rail servos, trimmed at 100 Hz: 95.25 to 105.02 Hz, missed at fast_hot
    sample 7.
 3. The rail servos, trimmed at 99.3 Hz: 96.46 to 104.69 Hz. Met, with 0.31 Hz to
-   spare at fast_hot sample 4. The die-to-die drift (Trimmed cutoff over mismatch
-   at fast_hot) is still there.
+   spare at fast_hot sample 4.
+4. The same with 2 pF on the gate line, which moves every later device's mismatch
+   draw (Margins that fell): 97.48 to 104.05 Hz on commit 668f103. Met, with
+   0.95 Hz to spare at fast_hot sample 1. The die-to-die drift (Trimmed cutoff over
+   mismatch at fast_hot) is still there, so the spare depends on the draw.
 
 Margins that fell
 -----------------
 
-Three figures of binding rows have less spare in the whole run of the rail-servo
-design than in the follower design's.
+Figures of binding rows in the whole runs of the rail-servo design against the
+follower design's.
 
-- Supply rejection, 52.80 dB at slow_cold sample 19 against 53.36 dB. The kit draws
-  every device's mismatch in netlist order, and the bias block comes before the
-  integrators, so a new bias block gives every integrator device another draw for
-  the same sample number. The figure was set by the integrators in the follower
+- Supply rejection. The run before the 2 pF gate-line capacitor gave 52.80 dB at
+  slow_cold sample 19 against 53.36 dB, and the run on commit 668f103 gives
+  53.90 dB at slow_cold sample 1. The kit draws every device's mismatch in netlist
+  order, and the bias block comes before the integrators, so any change of the bias
+  block's devices gives every integrator device another draw for the same sample
+  number. The figure was set by the integrators in the follower
   design (Supply rejection, above). Over 100 samples a corner
   (``make mismatch MISMATCH_BENCHES=psrr`` on commit 3920cad, before the 2 pF
   gate-line capacitor) the mean is 65.8, 62.6 and 67.7 dB at typical, slow_cold and
@@ -628,8 +635,9 @@ design than in the follower design's.
   53.9, 51.3 and 57.3 dB against 55.1, 52.7 and 58.5 dB, and the deviation at
   slow_cold grew from 4.2 to 5.2 dB. Sample 80 is the worst at every corner. We have
   not traced it, so a share of the bias block in the spread is not ruled out.
-- Code step over mismatch, 4.03% at typical sample 7 against 3.89%. The same
-  renumbering of the draws applies, and the nominal code step fell from 4.15 to
+- Code step over mismatch, 4.03% at typical sample 7 and then 4.08% at typical
+  sample 1 on commit 668f103, against 3.89%. The same renumbering of the draws
+  applies, and the nominal code step fell from 4.15 to
   3.48%, but we have not run more samples to tell a new draw from a change of the
   design.
 - Power, 53.4 nW at typical against 45.6 nW. The bias block bench gives the bias
@@ -664,7 +672,7 @@ or a servo with range below its nominal point.
 
 4. The rail servos (Bias block with rail servos). With Iref cut the pin falls, the
    reference servo's sink turns off and its rail rises until the bank stops. The
-   whole sign-off run gives 19.1% at fast_hot, 1.2% at typical and 0.1% at
+   whole sign-off run on commit 668f103 gives 19.1% at fast_hot, 1.2% at typical and 0.1% at
    slow_cold. Met. The rest at fast_hot is the rail sinks' leakage with their
    gates at vss.
 
@@ -698,9 +706,9 @@ before), and the pairs of that stage keep 2.7 mV.
 
 5. The rail servos (Bias block with rail servos). The master's drain sits at the
    turnaround diode's level, so its cascode saturates, and the rails sit at 0.20
-   to 0.23 V at slow_cold. The whole sign-off run gives 2.8 mV at fast_hot (an
-   integrator device), 20.2 mV at slow_cold (the INT1 legs' cascodes) and 60.2 mV
-   at typical. Met. The servos' own devices are reported apart as
+   to 0.23 V at slow_cold. The whole sign-off run on commit 668f103 gives 2.8 mV at
+   fast_hot (an integrator device), 20.2 mV at slow_cold (the INT1 legs' cascodes)
+   and 60.2 mV at typical. Met. The servos' own devices are reported apart as
    servo_margin_mv, which is -127.9 mV at fast_hot on the tails' diode.
 
 Supply rejection

@@ -235,7 +235,7 @@ in a fresh clone, and a trim run over mismatch was made at the three corners
 was then worked through by a reviewer with small models of the IFLF equations and
 the design script (M1 and the cases on the later work, which belong to the order
 select and the forms). Status names the whole sign-off run of the rail-servo design
-(Results in the README).
+(Results in the README, commit 668f103).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ select and the forms). Status names the whole sign-off run of the rail-servo des
      - high
      - The drift budget of M1, our own 96 to 104 Hz row, and no margin smaller than before.
      - cutoff, cutoff_spare, code_step, slope, servo_stability
-     - Met for these rows: cutoff 99.6 to 101.1 Hz, code step 3.48%, slope -29.48 dB/dec, servo phase margin 54.8 deg. Three figures have less spare than before and are explained in the design log: the supply rejection (52.8 dB against 53.4 dB), the code step over mismatch (4.03% against 3.89%) and the power (53.4 nW against 45.6 nW).
+     - Met for these rows: cutoff 99.6 to 101.1 Hz, code step 3.48%, slope -29.48 dB/dec, servo phase margin 54.8 deg, supply rejection 53.9 dB. Two figures have less spare than before and are explained in the design log (Margins that fell): the code step over mismatch (4.08% against 3.89%) and the power (53.4 nW against 45.6 nW).
    * - D5
      - Every filter bench took its operating point from ngspice's transient fallback, because the bias had a dead state.
      - medium
@@ -294,7 +294,7 @@ select and the forms). Status names the whole sign-off run of the rail-servo des
      - high
      - The cutoff row over 10 samples a corner, with the cause found.
      - cutoff_mismatch
-     - Met: 96.5 to 104.7 Hz over 30 samples. The cause is the threshold mismatch of the gm_cell bias mirrors and the small bank legs (design log). It is not removed, so fast_hot keeps 0.3 Hz of spare over mismatch.
+     - Met: 97.5 to 104.1 Hz over 30 samples. The cause is the threshold mismatch of the gm_cell bias mirrors and the small bank legs (design log). It is not removed, so the spare at fast_hot depends on the draw (0.3 Hz and 0.95 Hz in the last two whole runs).
    * - M1
      - The drift budget did not add up at fast_hot: half a code step is 1.92% at code 4, and the core alone rises 1.5 to 2.0%.
      - high
@@ -331,7 +331,7 @@ load. Status names the committed design and the run that covers each case.
      - high
      - More capacitance on the pin or less gm, and a look at the other poles.
      - servo_stability
-     - Fixed. The cause was the servo tails following the DAC current, a positive path as fast as the loop. A 5 pF filter on the tails' line gives 54.8 to 61.7 deg.
+     - Fixed. The cause was the servo tails following the DAC current, a positive path as fast as the loop. A 5 pF filter on the tails' line gives 54.8 to 61.9 deg.
    * - B3
      - The master servo had 41 to 50 deg at typical and fast_hot.
      - medium

@@ -8,8 +8,8 @@ from icefall import post
 from icefall.simulate import simulate
 
 # The code is chosen for 99.3 Hz at 27 C and 1.2 V, 0.7% under 100 Hz, because the
-# trimmed cutoff drifts by -0.7%, 0 and +2.8% from there to slow_cold, typical and
-# fast_hot, and 0.7% is their mean.
+# trimmed cutoff drifts by about -0.7%, 0 and +2.8 to 3.0% from there to slow_cold,
+# typical and fast_hot, and 0.7% is about their mean.
 TARGET_HZ = 99.3
 TRIM_TEMP = 27
 TRIM_VDD = 1.2

@@ -4,14 +4,14 @@ icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
 EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It runs from
 the chip's 1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C) and is trimmed by a 4-bit
 code to a 100 Hz cutoff. In the last whole sign-off run at the typical, slow_cold
-and fast_hot corners, the trimmed cutoff stayed within 96.2 to 104.2 Hz against
-95 to 105 Hz, the slope from 100 Hz to 1 kHz was -28.0 to -29.7 dB/dec, the THD at
-60 mV peak was at most 0.42%, the input noise at most 60.4 uVrms and the power
-45.6 nW at typical. Every binding row of the specification that the run measured
+and fast_hot corners, the trimmed cutoff stayed within 99.6 to 101.1 Hz against
+95 to 105 Hz, and within 97.5 to 104.1 Hz over ten mismatch samples a corner, each
+trimmed on its own. The slope from 100 Hz to 1 kHz was -27.9 to -29.5 dB/dec, the
+THD at 60 mV peak at most 0.42%, the input noise at most 60.0 uVrms and the power
+53.4 nW at typical. Every binding row of the specification and every row of our own
 was met, the Verilog-A model among them with at most 0.08 dB of error against the
 transistors. The two stretch rows (55 dB of supply rejection and 2% THD at 100 mV)
-were missed, and two rows of our own (headroom and reference loss) are open (see
-Results).
+were missed (see Results).
 
 The filter is fully differential, and each of its three integrators holds its
 output common mode with its own CMFB loop, so ripple on the shared rail reaches the
@@ -45,45 +45,49 @@ its extracted netlist.
 ## Results
 
 The table is copied from spec/table.md of the whole sign-off run of 25 December
-2026 on commit 46a0759 (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at the typical,
+2026 on commit 668f103 (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at the typical,
 slow_cold and fast_hot corners. The three integrators ran as extracted by Magic
 from build/gds/integrator.gds, and the bias block, which is not drawn, as its
 schematic, so signoff labels each figure "on the schematic". Its verdict was
-SIGNOFF OPEN. That run was made in a copy of the project with no specification
-beside it, so its lock check had nothing to compare. CI compares the lock on every
-run. The Name column is the row's name in the sign-off configuration and in
-signoff/pending, where the unmet rows stand with their reasons.
+SIGNOFF PASS, with 22 of 22 spec items met and the three planted faults caught.
+That run was made in a copy of the project with no specification beside it, so its
+lock check had nothing to compare. CI compares the lock on every run. The Name
+column is the row's name in the sign-off configuration. signoff/pending lists what
+is not built yet: the bias block's layout, the order select and the two further
+forms.
 
 Over 100 mismatch samples a corner (`make mismatch MISMATCH_BENCHES=psrr`, on
-commit b5170a0), the supply rejection is at worst 55.1 dB at typical, 52.7 dB at
-slow_cold and 58.5 dB at fast_hot, in the Mismatch section of the crossings note.
-The code step's half of that record, about ten CPU-hours of transients at
-slow_cold, has not been run.
+commit 3920cad, before the 2 pF capacitor on the bias block's gate line), the
+supply rejection is at worst 53.9 dB at typical, 51.3 dB at slow_cold and 57.3 dB
+at fast_hot, in the Mismatch section of the crossings note. The code step's half of
+that record, about ten CPU-hours of transients at slow_cold, has not been run.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| cutoff | -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 104.2 | Hz | fast_hot | 96.235 | 104.2 | met on the schematic |
-| slope | least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.65 | dB/dec | slow_cold | -29.65 | -28.026 | met on the schematic |
-| function_typical | -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 106.27 | Hz | typical | 106.27 | 106.27 | met on the schematic |
-| passband | differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.20327 | dB | fast_hot | -0.20327 | -0.092563 | met on the schematic |
-| psrr | supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | met on the schematic |
-| psrr_stretch | stretch goal for the supply rejection | at least 55 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | missed on the schematic (stretch) |
-| thd | THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42496 | % | fast_hot vin_peak=0.06 | 0.39749 | 0.42496 | met on the schematic |
-| thd_stretch | THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1694 | % | slow_cold vin_peak=0.1 | 1.573 | 4.1694 | missed on the schematic (stretch) |
-| noise | input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.444 | uVrms | fast_hot | 53.688 | 60.444 | met on the schematic |
-| power | mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 45.554 | nW | typical | 45.554 | 45.554 | met on the schematic |
-| code_range_low | cutoff at code 0 against the nominal code | at most -20 | -24.807 | % | fast_hot | -27.567 | -24.807 | met on the schematic |
-| code_range_high | cutoff at code 15 against the nominal code | at least 20 | 22.596 | % | fast_hot | 22.596 | 24.282 | met on the schematic |
-| code_step | largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 4.1525 | % | slow_cold | 3.3074 | 4.1525 | met on the schematic |
-| code_step_mismatch | largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8911 | % | typical sample 5 | 3.5166 | 3.8911 | met on the schematic |
-| cmfb_stability | worst phase margin of the three CMFB loops | at least 45 | 72.873 | deg | typical | 72.873 | 75.237 | met on the schematic |
-| startup | time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 12.364 | ms | slow_cold | 2.9956 | 12.364 | met on the schematic |
-| model | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 | 0.078534 | dB | fast_hot | 0.018079 | 0.078534 | met on the schematic |
-| headroom | smallest Vds - (4 UT + 50 mV) over every signal-path and bias device, from a transient at rest | at least 0 | -149.8 | mV | fast_hot | -149.8 | 2.551 | missed on the schematic |
-| psrr_goal | supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 53.355 | dB | slow_cold sample 19 | 53.355 | 73.496 | met on the schematic |
-| servo_stability | worst phase margin of the two bias follower servo loops at codes 0, 8 and 15 | at least 45 | 46.566 | deg | typical | 46.566 | 54.587 | met on the schematic |
-| iref_loss | supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 72.485 | % | fast_hot | 0.56389 | 72.485 | missed on the schematic |
-| model_cutoff | -3 dB cutoff of the Verilog-A model at the nominal code, untrimmed, with its parameters from block benches | at least 102, at most 114 | 106.78 | Hz | typical | 106.78 | 106.78 | met on the schematic |
+| cutoff | -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 101.08 | Hz | typical | 99.578 | 101.08 | met on the schematic |
+| cutoff_mismatch | -3 dB cutoff over mismatch, each sample with its own code chosen at 27 C and 1.2 V, then held | at least 95, at most 105 | 104.05 | Hz | fast_hot sample 1 | 97.483 | 104.05 | met on the schematic |
+| slope | least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.48 | dB/dec | slow_cold | -29.48 | -27.899 | met on the schematic |
+| function_typical | -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 108.44 | Hz | typical | 108.44 | 108.44 | met on the schematic |
+| passband | differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.20198 | dB | fast_hot | -0.20198 | -0.13094 | met on the schematic |
+| psrr | supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 53.9 | dB | slow_cold sample 1 | 53.9 | 74.106 | met on the schematic |
+| psrr_stretch | stretch goal for the supply rejection | at least 55 | 53.9 | dB | slow_cold sample 1 | 53.9 | 74.106 | missed on the schematic (stretch) |
+| thd | THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42125 | % | fast_hot vin_peak=0.06 | 0.39418 | 0.42125 | met on the schematic |
+| thd_stretch | THD at 30 Hz and 100 mV peak differential | at most 2 | 4.136 | % | slow_cold vin_peak=0.1 | 1.5633 | 4.136 | missed on the schematic (stretch) |
+| noise | input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 59.992 | uVrms | fast_hot | 56.061 | 59.992 | met on the schematic |
+| power | mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 53.433 | nW | typical | 53.433 | 53.433 | met on the schematic |
+| code_range_low | cutoff at code 0 against the nominal code | at most -20 | -26.157 | % | fast_hot | -27.13 | -26.157 | met on the schematic |
+| code_range_high | cutoff at code 15 against the nominal code | at least 20 | 23.18 | % | fast_hot | 23.18 | 23.987 | met on the schematic |
+| code_step | largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 3.4823 | % | typical | 3.3578 | 3.4823 | met on the schematic |
+| code_step_mismatch | largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 4.0837 | % | typical sample 1 | 3.4973 | 4.0837 | met on the schematic |
+| cmfb_stability | worst phase margin of the three CMFB loops | at least 45 | 72.739 | deg | typical | 72.739 | 75.174 | met on the schematic |
+| startup | time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 9.4931 | ms | slow_cold | 3.4015 | 9.4931 | met on the schematic |
+| model | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 | 0.078345 | dB | fast_hot | 0.017494 | 0.078345 | met on the schematic |
+| cutoff_spare | -3 dB cutoff after the trim of row cutoff, with 1 Hz to spare on each side of the specification's window | at least 96, at most 104 | 101.08 | Hz | typical | 99.578 | 101.08 | met on the schematic |
+| headroom | smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own, from a transient at rest | at least 0 | 2.7875 | mV | fast_hot | 2.7875 | 60.207 | met on the schematic |
+| psrr_goal | supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 53.9 | dB | slow_cold sample 1 | 53.9 | 74.106 | met on the schematic |
+| servo_stability | worst phase margin of the two bias rail servo loops at codes 0, 8 and 15 | at least 45 | 54.834 | deg | slow_cold | 54.834 | 55.812 | met on the schematic |
+| iref_loss | supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 19.086 | % | fast_hot | 0.11334 | 19.086 | met on the schematic |
+| model_cutoff | -3 dB cutoff of the Verilog-A model at the nominal code, untrimmed, with its parameters from block benches | at least 102, at most 114 | 108.98 | Hz | typical | 108.98 | 108.98 | met on the schematic |
 
 The integrator's own configuration (`signoff run signoff/integrator.toml`) passed
 DRC, LVS and extraction, with a CMFB phase margin of 71 to 75 deg on the extracted
@@ -121,30 +125,31 @@ on each input and a 1 pF load on each output, as in benches/surroundings.spice.
 
 The pins benches (crossings/icefall_step_pins.toml, `make pins`) measure what a user
 needs at each pin. They are records outside CI, not sign-off rows. The figures below
-come from `make pins` on commit 46a0759 (25 December 2026, 08:54 UTC, signoff 1.6c), on the
+come from `make pins` on commit 668f103 (25 December 2026, 14:40 UTC, signoff 1.6c;
+the tree differed from the commit only in README.md and doc/datasheet.rst), on the
 extracted integrators and the bias schematic, with the 10 kOhm source and 1 pF load
 of every other figure. Minimum and maximum are over the three corners, with the
 corner named, and typical is the typical corner.
 
 | Pin | Quantity | Minimum | Typical | Maximum |
 |---|---|---|---|---|
-| iref | Pin voltage at code 8, at rest | 0.387 V (fast_hot) | 0.648 V | 0.867 V (slow_cold) |
+| iref | Pin voltage at code 8, at rest | 0.659 V (fast_hot) | 0.671 V | 0.674 V (slow_cold) |
 | vcm | Range swept, over which the next two rows hold | 0.50 V | 0.55 V | 0.60 V |
-| vcm | Cutoff shift over that range, against vcm = 0.55 V | -0.28% (fast_hot) | -0.22% | +0.92% (slow_cold) |
-| vcm | Output common mode minus vcm over that range | 1.4 mV (slow_cold) | 4.5 mV | 10.2 mV (fast_hot) |
-| inp, inn | Lower end of the input common-mode range | 0.314 V (slow_cold) | 0.349 V | 0.446 V (fast_hot) |
-| inp, inn | Upper end of the input common-mode range | 0.697 V (slow_cold) | 0.751 V | 0.751 V (fast_hot) |
-| outp, outn | Output common mode minus vcm, vcm = 0.55 V | 1.2 mV (slow_cold) | 4.3 mV | 9.9 mV (fast_hot) |
-| outp, outn | Swing, peak differential output at 2% THD at 30 Hz | 75.9 mV (slow_cold) | 83.4 mV | 96.9 mV (fast_hot) |
-| code0 to code3 | Switching threshold, pin falling | 0.578 V, 0.54 vdd (slow_cold) | 0.717 V, 0.60 vdd | 0.884 V, 0.67 vdd (fast_hot) |
-| code0 to code3 | Switching threshold, pin rising | 0.586 V, 0.54 vdd (slow_cold) | 0.727 V, 0.61 vdd | 0.896 V, 0.68 vdd (fast_hot) |
-| code0 to code3 | Largest differential output step when the code changes while running, 10 mV input | 0.056 mV (slow_cold) | 0.060 mV | 0.079 mV (fast_hot) |
-| code0 to code3 | Largest output common-mode step when the code changes while running | 3.0 mV (slow_cold) | 3.2 mV | 3.7 mV (fast_hot) |
+| vcm | Cutoff shift over that range, against vcm = 0.55 V | -0.41% (slow_cold) | -0.26% | -0.26% (typical) |
+| vcm | Output common mode minus vcm over that range | 1.5 mV (slow_cold) | 4.5 mV | 10.4 mV (fast_hot) |
+| inp, inn | Lower end of the input common-mode range | 0.296 V (slow_cold) | 0.349 V | 0.462 V (fast_hot) |
+| inp, inn | Upper end of the input common-mode range | 0.693 V (slow_cold) | 0.751 V | 0.752 V (fast_hot) |
+| outp, outn | Output common mode minus vcm, vcm = 0.55 V | 1.2 mV (slow_cold) | 4.3 mV | 10.2 mV (fast_hot) |
+| outp, outn | Swing, peak differential output at 2% THD at 30 Hz | 76.2 mV (slow_cold) | 83.7 mV | 97.1 mV (fast_hot) |
+| code0 to code3 | Switching threshold, pin falling | 0.580 V, 0.54 vdd (slow_cold) | 0.721 V, 0.60 vdd | 0.888 V, 0.67 vdd (fast_hot) |
+| code0 to code3 | Switching threshold, pin rising | 0.581 V, 0.54 vdd (slow_cold) | 0.723 V, 0.60 vdd | 0.890 V, 0.67 vdd (fast_hot) |
+| code0 to code3 | Largest differential output step when the code changes while running, 10 mV input | 0.077 mV (typical) | 0.077 mV | 0.123 mV (fast_hot) |
+| code0 to code3 | Largest output common-mode step when the code changes while running | 6.3 mV (slow_cold) | 7.7 mV | 7.7 mV (typical) |
 
-Over all three corners the input common mode may therefore lie from 0.446 to
-0.697 V, that is from 104 mV under to 147 mV over vcm. The code may change while
+Over all three corners the input common mode may therefore lie from 0.462 to
+0.693 V, that is from 88 mV under to 143 mV over vcm. The code may change while
 the filter runs. The cutoff moves to its new value, while the differential output
-moves by less than 0.1 mV and the output common mode by at most 3.7 mV. The benches
+moves by less than 0.13 mV and the output common mode by at most 7.7 mV. The benches
 work as follows.
 
 - iref and output common mode. The filter rests at code 8 for 10 ms after its
@@ -152,20 +157,19 @@ work as follows.
 - Swing. A 30 Hz sine steps from 60 to 180 mV peak differential input in 20 mV
   steps, two periods each, and the THD and the fundamental of the second period are
   measured. The 2% point lies between two steps by linear interpolation, so the
-  swing is set by distortion, not by clipping. The input at that point is 82.6 mV
-  at slow_cold, 90.3 mV at typical and 104.7 mV at fast_hot.
+  swing is set by distortion, not by clipping. The input at that point is 82.8 mV
+  at slow_cold, 90.5 mV at typical and 104.9 mV at fast_hot.
 - Input common-mode range. The input common mode steps from 300 mV under vcm to
   300 mV over it in 50 mV steps, with vcm at 0.55 V, and each step runs an AC
   analysis. Each end lies where the cutoff first moves by 1% or the 10 Hz gain by
-  0.1 dB from their values at vcm, by linear interpolation between steps. The lower
-  end is set by the cutoff and the upper end by the 10 Hz gain at every corner.
+  0.1 dB from their values at vcm, by linear interpolation between steps.
 - vcm tolerance. vcm steps from 0.50 to 0.60 V in 25 mV steps with the input common
-  mode on vcm. The 10 Hz gain moved by at most 0.031 dB, and the CMFB loops held
-  the output common mode within 10.2 mV of vcm.
+  mode on vcm. The 10 Hz gain moved by at most 0.005 dB, and the CMFB loops held
+  the output common mode within 10.4 mV of vcm.
 - Code thresholds. code3 falls from vdd to vss over 100 ms with the other code pins
   at vss (code 8 to code 0) and rises again over 100 ms. The threshold is the pin
   voltage at which the master current of the bias bank is half way between its
-  code 8 and code 0 values (1.94 and 1.41 nA at typical). Only code3 is swept,
+  code 8 and code 0 values (1.98 and 1.45 nA at typical). Only code3 is swept,
   because the four code pins drive identical inverters and steering switches.
   Drive them at full CMOS levels.
 - Code change while running. With a 10 mV differential input held, the code steps
@@ -173,8 +177,9 @@ work as follows.
   gives the largest departure of each output from its final value over the four
   steps, which was the step from 0 to 15 at every corner.
   The differential output never left a 0.5 mV band around its final value. The
-  output common mode came back within 0.5 mV in at most 1.9 ms, and the 8 to 9 step
-  moved it by at most 0.22 mV.
+  output common mode came back within 0.5 mV in at most 1.7 ms, and the 8 to 9 step
+  moved it by at most 0.53 mV. The bias bank's servos ring after a step (design
+  log), so these common-mode steps are about twice the follower design's.
 
 ## Instantiating the filter
 
@@ -200,7 +205,7 @@ the blocks before the top level, in this order:
 examples/filter.sp is a plain ngspice deck that runs the filter at typical and
 code 8 on the schematic integrator, with no signoff. `make example` copies the
 kit's .spiceinit beside it, runs it and prints the gain at 1 Hz and the -3 dB
-cutoff. On commit 46a0759 it printed -0.074 dB and 106.9 Hz, against 106.3 Hz for
+cutoff. On commit 668f103 it printed -0.074 dB and 109.2 Hz, against 108.4 Hz for
 the extracted integrators in row function_typical. The deck names the kit's library lines and shows the operating-point hint
 and the `optran` line that every bench uses, because without them ngspice can land
 on a dead state of the CMFB loops. symbol/icefall_step.sym is an xschem symbol with
@@ -216,14 +221,14 @@ cutoff with it stays at or under the trim target, and the code found is then
 compared with the code above it, so the nearer of the two to the target is taken.
 That is five measurements at the most, and the cutoffs tried must rise with the
 code. The trim target is 99.3 Hz, 0.7% under 100 Hz, because from 27 C and 1.2 V
-the trimmed cutoff moves by -0.7% to slow_cold, 0 to typical and +2.8% to
-fast_hot, and 0.7% is their mean.
+the trimmed cutoff moves by about -0.7% to slow_cold, 0 to typical and +2.8 to
+3.0% to fast_hot, and 0.7% is about their mean (design log, Trim split).
 
 icefall/trim.py does this in the trim bench. It runs benches/response.sp at 27 C
 and 1.2 V at the corner's process for each code tried, picks the code, and then
 runs the response at the corner with that code held. Row cutoff_mismatch runs the
-same search on each of ten mismatch samples a corner. The last whole run chose code 6 at typical, code 8 at
-slow_cold and code 4 at fast_hot.
+same search on each of ten mismatch samples a corner. The last whole run chose
+code 6 at typical, code 8 at slow_cold and code 3 at fast_hot.
 
 ## Model
 
@@ -267,16 +272,16 @@ section gave these, on the extracted integrator and the bias schematic:
 
 | Corner | error_db | Model fc_hz | Transistor fc | Row model (at most 1 dB) |
 |---|---|---|---|---|
-| typical | 0.033 | 106.78 Hz | 106.27 Hz | met |
-| slow_cold | 0.018 | 96.28 Hz | 96.24 Hz | met |
-| fast_hot | 0.079 | 120.45 Hz | 119.42 Hz | met |
+| typical | 0.033 | 108.98 Hz | 108.44 Hz | met |
+| slow_cold | 0.017 | 99.80 Hz | 99.58 Hz | met |
+| fast_hot | 0.078 | 121.65 Hz | 120.58 Hz | met |
 
 Our own row model_cutoff holds the model's untrimmed cutoff to 102 to 114 Hz at
 typical, so that the model follows a circuit fault. In the same run the faults
 check applied tests/faults/short_int3_leg.patch to a copy of the project, and the
-model's cutoff fell to 83.33 Hz at typical, so the row failed as it should. The
-shortened leg shows in the model as INT3's second-stage tail falling from 0.508 to
-0.462 nA, in a bench run on such a copy.
+model's cutoff fell to 84.96 Hz at typical, so the row failed as it should. The
+shortened leg shows in the model as INT3's second-stage tail falling from 0.519 to
+0.472 nA.
 
 ## Use
 
