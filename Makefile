@@ -143,12 +143,12 @@ example:
 
 # DATASHEET PLOTS
 # The trimmed response and the input noise density at the three corners, from the trim
-# and noise benches of the filter's configuration
+# and noise benches of the filter's configuration, without the trim's mismatch samples
 .PHONY: datasheet_plots
 
 datasheet_plots: $(VENV)/ready $(GDS)
 	rm -rf build/plots
-	$(TOOLS) signoff sim $(CONFIG) trim noise --corner $(MAIN_CORNERS) -j $(JOBS) --out build/plots
+	$(TOOLS) signoff sim $(CONFIG) trim noise --corner $(MAIN_CORNERS) --samples 0 -j $(JOBS) --out build/plots
 	$(STAMP) > build/plots/stamp
 	cat build/plots/stamp
 	$(PYTHON) -m icefall.plot trimmed build/plots doc/response_corners.png
@@ -186,12 +186,13 @@ code_sweep: $(VENV)/ready $(GDS)
 	  --out $(RECORDS)/codes/transistors > $(RECORDS)/codes/transistors.log 2>&1; echo $$? > $(RECORDS)/codes/transistors.exit
 	$(RECORD) code_sweep $(RECORDS)/codes
 
-# The model runs at the code that the trim bench chose, so the trim runs first
+# The model runs at the code that the trim bench chose, so the trim runs first. The
+# trim bench also has a mismatch row, whose samples --samples 0 leaves out.
 wide_response: $(VENV)/ready $(GDS)
 	rm -rf $(RECORDS)/wide
 	mkdir -p $(RECORDS)/wide
 	$(STAMP) > $(RECORDS)/wide/stamp
-	$(TOOLS) signoff sim $(CONFIG) trim --corner typical -j 1 \
+	$(TOOLS) signoff sim $(CONFIG) trim --corner typical --samples 0 -j 1 \
 	  --out $(RECORDS)/wide/transistors > $(RECORDS)/wide/trim.log 2>&1; echo $$? > $(RECORDS)/wide/trim.exit
 	$(RECORD) trim_code $(RECORDS)/wide > $(RECORDS)/wide/code
 	$(TOOLS) signoff sim $(RECORDS_CONFIG) model_wide --corner typical --at code=$$(cat $(RECORDS)/wide/code) -j 1 \

@@ -516,7 +516,7 @@ def wide_section(folder, document_folder):
         f"at the code that the trim bench chose at typical, code {code}. Each code's parameters "
         "come from the block benches at that code, as for the cutoff against code. The model runs "
         f"as ``signoff sim {shown(RECORDS_CONFIG)} model_wide --corner typical --at code={code}``, "
-        f"after ``signoff sim {shown(MAIN_CONFIG)} trim --corner typical`` in the same target. "
+        f"after ``signoff sim {shown(MAIN_CONFIG)} trim --corner typical --samples 0`` in the same target. "
         f"{stamp_paragraph(folder)}"
     )
     body += paragraph(
