@@ -487,7 +487,7 @@ THD at 30 Hz against peak differential input from 10 to 150 mV on the Verilog-A
 model at code 8, with the transistor THD bench's 60 and 100 mV points beside it.
 ``make thd_sweep`` makes the plot and its section of the model records note, which
 names its run. The model reaches 2% at 91 mV at typical, 83 mV at slow_cold and
-107 mV at fast_hot. At 60 mV it gives 0.49 to 0.51% where the transistors give 0.40
+107 mV at fast_hot. At 60 mV it gives 0.48 to 0.51% where the transistors give 0.39
 to 0.42%, and at 100 mV it misses the 2% stretch row at typical and slow_cold, as
 the transistors do.
 
@@ -500,10 +500,9 @@ Cutoff against code
 The model's cutoff at every code from 0 to 15 at the three corners, each code with
 its own parameters from the bias bank, beside the tune bench's cutoffs on the
 transistors and the code that the trim bench chose. ``make code_sweep`` makes the
-plot and its section of the model records note. The model stays within 2% of the
-tune bench at every code and corner. At the trimmed code 4 at fast_hot it gives
-105.05 Hz against the trim bench's 104.2 Hz on the transistors, so the model alone
-would read row cutoff as missed there.
+plot and its section of the model records note. The model stays within 1.1% of the
+tune bench at every code and corner. At the trimmed code 3 at fast_hot it gives
+101.43 Hz against the trim bench's 100.68 Hz on the transistors.
 
 Response from 0.1 Hz to 10 kHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -515,7 +514,8 @@ The model's response at typical at code 8 and at the trimmed code 6, against the
 design's order-1.5 step low-pass with the continued-fraction approximation of
 s^0.5 and against the exact fractional form. ``make wide_response`` makes the plot
 and its section of the model records note. From 1 Hz to 1 kHz the model lies within
-0.83 dB of the approximated ideal at code 8 and within 0.70 dB at code 6.
+0.53 dB of the approximated ideal at 108 Hz at code 8, and within 0.28 dB of the
+approximated ideal at the 99.3 Hz trim target at code 6.
 
 Model
 -----

@@ -592,6 +592,37 @@ their whole sign-off run on commit 668f103.
      - 101.08 Hz
      - 0
 
+The bias block alone, in scratch operating points with each stage diode as its
+leg's load, copies Iref as follows (bank current against its ideal, change from
+27 C and 1.2 V at the same process and code 8; code 4 agrees within 0.02 points).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - 1.08 V
+     - 1.32 V
+     - 0 C
+     - 70 C
+   * - tt
+     - -0.06%
+     - +0.07%
+     - -0.01%
+     - +0.05%
+   * - ss
+     - -0.06%
+     - +0.05%
+     - -0.03%
+     - +0.06%
+   * - ff
+     - -0.15%
+     - +0.19%
+     - +0.07%
+     - +0.02%
+
+So the bank is flat within the plan's ±0.3% over supply at every process, and flat
+over temperature. It does not fall with temperature as the plan allows.
+
 At fast_hot the temperature alone now moves the cutoff by +1.6% and the supply
 alone by +0.7%. The bias block alone rises 0.28% from 27 C and 1.2 V to fast_hot at
 code 8 (scratch operating points of the bias block), so most of the rest is the

@@ -291,7 +291,7 @@ packages of requirements.txt into build/venv first.
 | Command | What it does |
 |---|---|
 | `make response` | Simulates the whole filter at the typical corner and code 8, prints its cutoff, slope and 10 Hz gain, and writes build/response.png |
-| `make test` | Runs the tests of the design script, the bank's finger counts in the netlist, the measurements, the headroom bench's netlist reader and device rules, the plots and the symbol's pins |
+| `make test` | Runs the tests of the design script, the bank's finger counts in the netlist, the measurements, the trim search, the headroom bench's netlist reader and device rules, the plots and the symbol's pins |
 
 `make design` prints the design script's gains, time constants, stage
 transconductances and bank finger counts. `make gds` draws the integrator into
