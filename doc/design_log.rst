@@ -443,6 +443,20 @@ Still open in the bias block bench at the three corners (commit 4106cb3):
 - The DAC off switches still leak 6.45% of a unit at fast_hot at code 0 by gate
   tunnelling, as before.
 
+Code step over mismatch with the rail servos
+--------------------------------------------
+
+In the whole runs of the rail-servo design the code step over mismatch read 4.03%
+and 4.08% at typical, against 3.89% for the follower design. The DAC is the same,
+but every device's mismatch draw moved with the new bias block. The major carry
+switches 8 units against 7, so its step spreads by about the unit's current
+mismatch times the square root of 15, over 30 units.
+
+- Fix. DAC and reference units of 0.6 x 120 um, four times the area at the same
+  W/L, so the same current density and Vgs. A whole sign-off run in a scratch copy
+  gave 3.81% over the ten samples, and it moved every other row by little (cutoff
+  over mismatch 97.2 to 102.5 Hz, servo phase margin 53.4 deg at worst).
+
 Recorded attempts at missed rows
 ================================
 

@@ -16,7 +16,7 @@ Xgate_filter gate_line vss cap_cmim w=36.5u l=36.5u  $ 2 pF, without which a cod
 
 * REFERENCE
 Xreference_cascode iref ref_cascode_gate ref_tap vss sg13_lv_nmos w=9u l=10u ng=30  $ one finger a unit
-Xreference ref_tap gate_line ref_rail vss sg13_lv_nmos w=9u l=60u ng=30  $ 30 DAC units
+Xreference ref_tap gate_line ref_rail vss sg13_lv_nmos w=18u l=120u ng=30  $ 30 DAC units
 Xref_cascode_feed ref_cascode_gate dac_out vdd vdd sg13_lv_pmos w=1u l=80u
 Xref_cascode_bias ref_cascode_gate ref_cascode_gate ref_rail vss sg13_lv_nmos w=0.15u l=800u  $ units at 150 mV or more
 Xref_compensation iref vss cap_cmim w=51.6u l=51.6u  $ 4 pF, the loop's dominant pole
@@ -49,63 +49,64 @@ Xkick_aux aux vcm iref vdd sg13_lv_pmos w=0.15u l=200u
 Xkick_gate gate_line vcm iref vdd sg13_lv_pmos w=0.15u l=500u  $ a stronger kick made the slow_cold start-up too stiff to simulate
 
 * DAC
-* 18 um2 units for a 3% step match, one cascode finger a unit
+* 72 um2 units, so that the major carry's step keeps 0.7 points of the code step
+* row over mismatch, and one cascode finger a unit
 Xfixed_cascode dac_out ref_cascode_gate fixed_tap vss sg13_lv_nmos w=6.6u l=10u ng=22
-Xfixed_unit1 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit2 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit3 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit4 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit5 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit6 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit7 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit8 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit9 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit10 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit11 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit12 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit13 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit14 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit15 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit16 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit17 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit18 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit19 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit20 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit21 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xfixed_unit22 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
+Xfixed_unit1 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit2 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit3 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit4 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit5 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit6 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit7 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit8 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit9 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit10 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit11 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit12 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit13 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit14 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit15 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit16 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit17 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit18 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit19 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit20 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit21 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xfixed_unit22 fixed_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
 
 * BIT 0
 Xbit0_cascode bit0_drain ref_cascode_gate bit0_tap vss sg13_lv_nmos w=0.3u l=10u ng=1
-Xbit0_unit1 bit0_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
+Xbit0_unit1 bit0_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
 Xbit0_steer dac_out code0 bit0_drain vss sg13_lv_nmos w=0.15u l=1u
 Xbit0_dump vdd dump0 bit0_drain vss sg13_lv_nmos w=0.15u l=1u
 
 * BIT 1
 Xbit1_cascode bit1_drain ref_cascode_gate bit1_tap vss sg13_lv_nmos w=0.6u l=10u ng=2
-Xbit1_unit1 bit1_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit1_unit2 bit1_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
+Xbit1_unit1 bit1_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit1_unit2 bit1_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
 Xbit1_steer dac_out code1 bit1_drain vss sg13_lv_nmos w=0.15u l=1u
 Xbit1_dump vdd dump1 bit1_drain vss sg13_lv_nmos w=0.15u l=1u
 
 * BIT 2
 Xbit2_cascode bit2_drain ref_cascode_gate bit2_tap vss sg13_lv_nmos w=1.2u l=10u ng=4
-Xbit2_unit1 bit2_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit2_unit2 bit2_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit2_unit3 bit2_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit2_unit4 bit2_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
+Xbit2_unit1 bit2_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit2_unit2 bit2_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit2_unit3 bit2_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit2_unit4 bit2_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
 Xbit2_steer dac_out code2 bit2_drain vss sg13_lv_nmos w=0.15u l=1u
 Xbit2_dump vdd dump2 bit2_drain vss sg13_lv_nmos w=0.15u l=1u
 
 * BIT 3
 Xbit3_cascode bit3_drain ref_cascode_gate bit3_tap vss sg13_lv_nmos w=2.4u l=10u ng=8
-Xbit3_unit1 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit3_unit2 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit3_unit3 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit3_unit4 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit3_unit5 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit3_unit6 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit3_unit7 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
-Xbit3_unit8 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.3u l=60u
+Xbit3_unit1 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit3_unit2 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit3_unit3 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit3_unit4 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit3_unit5 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit3_unit6 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit3_unit7 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
+Xbit3_unit8 bit3_tap gate_line ref_rail vss sg13_lv_nmos w=0.6u l=120u
 Xbit3_steer dac_out code3 bit3_drain vss sg13_lv_nmos w=0.15u l=1u
 Xbit3_dump vdd dump3 bit3_drain vss sg13_lv_nmos w=0.15u l=1u
 
