@@ -229,7 +229,7 @@ Results
 -------
 
 The table is copied from spec/table.md of the last whole sign-off run, made on
-25 December 2026 on commit 668f103 with signoff 1.6c
+25 December 2026 on commit d16c3c5 with signoff 1.6c
 (``signoff run signoff/icefall_step.toml``). Its verdict was SIGNOFF PASS, with 22
 of 22 spec items met and the three planted faults caught. In every
 transistor row the three integrators ran as extracted by Magic from the drawn
@@ -258,119 +258,119 @@ mismatch samples, over its samples.
    * - cutoff_mismatch
      - -3 dB cutoff over mismatch, each sample with its own code chosen at 27 C and 1.2 V, then held
      - at least 95 Hz, at most 105 Hz
-     - 104.05 Hz
-     - fast_hot sample 1
+     - 97.235 Hz
+     - slow_cold sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - slope
      - least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed
      - at least -30.3 dB/dec, at most -24.3 dB/dec
-     - -29.48 dB/dec
+     - -29.479 dB/dec
      - slow_cold
      - met on the schematic
      - extracted integrators, bias schematic
    * - function_typical
      - -3 dB cutoff at the nominal code, untrimmed
      - at least 102 Hz, at most 114 Hz
-     - 108.44 Hz
+     - 108.45 Hz
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - passband
      - differential gain at 10 Hz, untrimmed
      - at least -1 dB, at most 1 dB
-     - -0.20198 dB
+     - -0.20175 dB
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - psrr
      - supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch
      - at least 40 dB
-     - 53.9 dB
+     - 53.91 dB
      - slow_cold sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - psrr_stretch
      - stretch goal for the supply rejection
      - at least 55 dB
-     - 53.9 dB
+     - 53.91 dB
      - slow_cold sample 1
      - missed on the schematic (stretch)
      - extracted integrators, bias schematic
    * - thd
      - THD at 30 Hz and 60 mV peak differential
      - at most 2 %
-     - 0.42125 %
+     - 0.42102 %
      - fast_hot vin_peak=0.06
      - met on the schematic
      - extracted integrators, bias schematic
    * - thd_stretch
      - THD at 30 Hz and 100 mV peak differential
      - at most 2 %
-     - 4.136 %
+     - 4.1357 %
      - slow_cold vin_peak=0.1
      - missed on the schematic (stretch)
      - extracted integrators, bias schematic
    * - noise
      - input-referred noise from 0.5 to 100 Hz, from .noise
      - at most 100 uVrms
-     - 59.992 uVrms
+     - 59.969 uVrms
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - power
      - mean supply power from a transient, CMFB and mirror bank included, reference current excluded
      - at most 150 nW
-     - 53.433 nW
+     - 53.437 nW
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_range_low
      - cutoff at code 0 against the nominal code
      - at most -20 %
-     - -26.157 %
+     - -26.142 %
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_range_high
      - cutoff at code 15 against the nominal code
      - at least 20 %
-     - 23.18 %
+     - 23.167 %
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_step
      - largest cutoff step between neighbouring codes, as a share of the nominal cutoff
      - at most 4.5 %
-     - 3.4823 %
+     - 3.472 %
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_step_mismatch
      - largest cutoff step between neighbouring codes over mismatch
      - at most 4.5 %
-     - 4.0837 %
+     - 3.8083 %
      - typical sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - cmfb_stability
      - worst phase margin of the three CMFB loops
      - at least 45 deg
-     - 72.739 deg
+     - 72.738 deg
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - startup
      - time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values
      - at most 100 ms
-     - 9.4931 ms
+     - 10.695 ms
      - slow_cold
      - met on the schematic
      - extracted integrators, bias schematic
    * - model
      - largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz
      - at most 1 dB
-     - 0.078345 dB
+     - 0.078645 dB
      - fast_hot
      - met on the schematic
      - Verilog-A model beside the extracted integrators and bias schematic
@@ -384,28 +384,28 @@ mismatch samples, over its samples.
    * - headroom
      - smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own, from a transient at rest
      - at least 0 mV
-     - 2.7875 mV
+     - 2.7945 mV
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - psrr_goal
      - supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch
      - at least 46 dB
-     - 53.9 dB
+     - 53.91 dB
      - slow_cold sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - servo_stability
      - worst phase margin of the two bias rail servo loops at codes 0, 8 and 15
      - at least 45 deg
-     - 54.834 deg
-     - slow_cold
+     - 53.425 deg
+     - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - iref_loss
      - supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code
      - at most 33.3 %
-     - 19.086 %
+     - 19.65 %
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
@@ -416,6 +416,10 @@ mismatch samples, over its samples.
      - typical
      - met on the schematic
      - Verilog-A model beside the extracted integrators and bias schematic
+
+The pins figures, the plots and the model records below were made on the commits
+that they name, before the DAC and reference units grew to 0.6 x 120 um. That
+change moved the typical untrimmed cutoff by 0.01 Hz in the whole run.
 
 Not built yet
 -------------
@@ -540,15 +544,15 @@ code 8, and compares the model's magnitude with the transistors' from 10 Hz to
    * - typical
      - 0.033 dB
      - 108.98 Hz
-     - 108.44 Hz
+     - 108.46 Hz
    * - slow_cold
-     - 0.017 dB
+     - 0.018 dB
      - 99.80 Hz
-     - 99.58 Hz
+     - 99.57 Hz
    * - fast_hot
-     - 0.078 dB
-     - 121.65 Hz
-     - 120.58 Hz
+     - 0.079 dB
+     - 121.70 Hz
+     - 120.62 Hz
 
 The parameters below are copied from model_parameters.spice of each corner's model
 bench in that run. Every tail current comes from the bias bank at code 8 in the
@@ -568,7 +572,7 @@ integrator bench at 1 Hz.
      - nA
      - 2.366
      - 2.169
-     - 2.666
+     - 2.667
    * - INT1 stage 2 tail
      - nA
      - 0.164
@@ -578,7 +582,7 @@ integrator bench at 1 Hz.
      - nA
      - 2.366
      - 2.169
-     - 2.666
+     - 2.667
    * - INT2 stage 1 tail
      - nA
      - 0.377
@@ -593,7 +597,7 @@ integrator bench at 1 Hz.
      - nA
      - 0.874
      - 0.803
-     - 0.992
+     - 0.993
    * - INT3 stage 1 tail
      - nA
      - 0.519
@@ -671,13 +675,13 @@ integrator bench at 1 Hz.
      - 0.180
    * - Node 3 output conductance a side
      - nS
-     - 0.070
+     - 0.069
      - 0.060
-     - 0.138
+     - 0.139
 
 In the same run the faults check applied tests/faults/short_int3_leg.patch, a
 shortened INT3 bank leg, and the model's untrimmed cutoff at typical fell to
-84.96 Hz, outside the 102 to 114 Hz of our own row model_cutoff, so the model
+84.97 Hz, outside the 102 to 114 Hz of our own row model_cutoff, so the model
 follows a fault in the circuit.
 
 Using the filter
@@ -711,4 +715,4 @@ each kept where the cutoff stays at or under the target, and the nearer of the c
 found and the code above it is taken. icefall/trim.py does the same on the
 transistors in the trim bench. The last whole run chose code 6 at typical, 8 at
 slow_cold and 3 at fast_hot, and the cutoff then held 101.1, 99.6 and 100.7 Hz at
-the three corners, and 97.5 to 104.1 Hz over ten mismatch samples a corner.
+the three corners, and 97.2 to 102.5 Hz over ten mismatch samples a corner.

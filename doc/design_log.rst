@@ -415,7 +415,7 @@ Failures met on the way, each in scratch copies of the bias block alone:
 - The servo tails follow the DAC current, so a rise of the reference current
   raises them and pulls its own rail down, a positive path as fast as the loop.
   The reference loop had 13 to 15 degrees of phase margin at typical. A 5 pF
-  filter on the tails' line gives 55 to 62 degrees.
+  filter on the tails' line gives 53 to 61 degrees.
 - A strong kick into the gate line made the slow_cold start-up too stiff for the
   simulator (timestep too small at 6.4 ms). A longer kick device settles it in
   8.9 ms. The pins bench's code change from 9 to 0 at slow_cold then stopped the
@@ -535,9 +535,10 @@ with 0.8 Hz to spare, and that margin rests on where code 4 lands.
    the whole run gave 104.68 Hz at fast_hot, 99.58 Hz at slow_cold and 101.08 Hz at
    typical. Met, with less spare than before, and our own 96 to 104 Hz row missed.
 7. The same with the trim aimed at 99.3 Hz, which centres the mean drift of the
-   three corners. The whole run gives 100.68 Hz at fast_hot with code 3, 99.58 Hz
-   at slow_cold with code 8 and 101.08 Hz at typical with code 6. Met, and
-   cutoff_spare met.
+   three corners. The whole run on commit 668f103 gives 100.68 Hz at fast_hot with
+   code 3, 99.58 Hz at slow_cold with code 8 and 101.08 Hz at typical with code 6.
+   Met, and cutoff_spare met. With the larger DAC units (commit d16c3c5) the same
+   codes give 100.71, 99.57 and 101.08 Hz.
 
 Trim split
 ~~~~~~~~~~
@@ -660,6 +661,9 @@ corner, each trimmed on its own. Figures are from whole sign-off runs.
    draw (Margins that fell): 97.48 to 104.05 Hz on commit 668f103. Met, with
    0.95 Hz to spare at fast_hot sample 1. The die-to-die drift (Trimmed cutoff over
    mismatch at fast_hot) is still there, so the spare depends on the draw.
+5. DAC and reference units of four times the area (Code step over mismatch with the
+   rail servos), which narrows the untrimmed spread: 97.24 to 102.49 Hz on commit
+   d16c3c5. Met, with 2.5 Hz to spare at fast_hot.
 
 Margins that fell
 -----------------
@@ -668,8 +672,8 @@ Figures of binding rows in the whole runs of the rail-servo design against the
 follower design's.
 
 - Supply rejection. The run before the 2 pF gate-line capacitor gave 52.80 dB at
-  slow_cold sample 19 against 53.36 dB, and the run on commit 668f103 gives
-  53.90 dB at slow_cold sample 1. The kit draws every device's mismatch in netlist
+  slow_cold sample 19 against 53.36 dB, and the runs on commits 668f103 and d16c3c5
+  give 53.90 and 53.91 dB at slow_cold sample 1. The kit draws every device's mismatch in netlist
   order, and the bias block comes before the integrators, so any change of the bias
   block's devices gives every integrator device another draw for the same sample
   number. The figure was set by the integrators in the follower
@@ -681,10 +685,8 @@ follower design's.
   slow_cold grew from 4.2 to 5.2 dB. Sample 80 is the worst at every corner. We have
   not traced it, so a share of the bias block in the spread is not ruled out.
 - Code step over mismatch, 4.03% at typical sample 7 and then 4.08% at typical
-  sample 1 on commit 668f103, against 3.89%. The same renumbering of the draws
-  applies, and the nominal code step fell from 4.15 to
-  3.48%, but we have not run more samples to tell a new draw from a change of the
-  design.
+  sample 1 on commit 668f103, against 3.89%. Larger DAC units (Code step over
+  mismatch with the rail servos) bring it to 3.81% on commit d16c3c5.
 - Power, 53.4 nW at typical against 45.6 nW. The bias block bench gives the bias
   block's own supply current at typical as 15.3 nA against 9.3 nA before, for the
   servos, their tails and the bias lines. The plan's target is 60 nW.
@@ -717,7 +719,7 @@ or a servo with range below its nominal point.
 
 4. The rail servos (Bias block with rail servos). With Iref cut the pin falls, the
    reference servo's sink turns off and its rail rises until the bank stops. The
-   whole sign-off run on commit 668f103 gives 19.1% at fast_hot, 1.2% at typical and 0.1% at
+   whole sign-off run on commit d16c3c5 gives 19.7% at fast_hot, 1.2% at typical and 0.1% at
    slow_cold. Met. The rest at fast_hot is the rail sinks' leakage with their
    gates at vss.
 
@@ -751,9 +753,9 @@ before), and the pairs of that stage keep 2.7 mV.
 
 5. The rail servos (Bias block with rail servos). The master's drain sits at the
    turnaround diode's level, so its cascode saturates, and the rails sit at 0.20
-   to 0.23 V at slow_cold. The whole sign-off run on commit 668f103 gives 2.8 mV at
-   fast_hot (an integrator device), 20.2 mV at slow_cold (the INT1 legs' cascodes)
-   and 60.2 mV at typical. Met. The servos' own devices are reported apart as
+   to 0.23 V at slow_cold. The whole sign-off run on commit d16c3c5 gives 2.8 mV at
+   fast_hot (an integrator device), 20.4 mV at slow_cold (the INT1 legs' cascodes)
+   and 60.7 mV at typical. Met. The servos' own devices are reported apart as
    servo_margin_mv, which is -127.9 mV at fast_hot on the tails' diode.
 
 Supply rejection

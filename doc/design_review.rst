@@ -140,7 +140,7 @@ sign-off run of the present design unless they say otherwise.
      - high
      - The C1 servo at fast_hot, room for the INT1 legs' cascodes at slow_cold.
      - headroom bench at every corner, bottom_vds_mismatch_mv
-     - Met. The rail servos hold the master's drain at the turnaround diode's level, so the master's cascode saturates. The whole run of the rail-servo design gives 2.8 mV at fast_hot, on an integrator device, and 60.2 mV at typical. The servos' own devices are reported apart as servo_margin_mv (B5 below).
+     - Met. The rail servos hold the master's drain at the turnaround diode's level, so the master's cascode saturates. The whole run of the rail-servo design gives 2.8 mV at fast_hot, on an integrator device, and 60.7 mV at typical. The servos' own devices are reported apart as servo_margin_mv (B5 below).
    * - C3
      - Supply rejection is 43.6 dB worst at slow_cold, with the worst at 140 to 160 Hz.
      - medium
@@ -170,7 +170,7 @@ sign-off run of the present design unless they say otherwise.
      - medium
      - A servo with range below code 0, and an iref loss bench.
      - iref_loss bench and row at every corner
-     - Met. With Iref lost the reference servo lets its rail rise and the bank turns off. The whole run of the rail-servo design gives 19.1% at fast_hot, 1.2% at typical and 0.1% at slow_cold.
+     - Met. With Iref lost the reference servo lets its rail rise and the bank turns off. The whole run of the rail-servo design gives 19.7% at fast_hot, 1.2% at typical and 0.1% at slow_cold.
    * - V1
      - Stack headroom at slow_cold in the servo plan: the master's cascode at 104 mV and the INT1 legs' cascodes at 60 mV, against 144 mV.
      - high
@@ -218,7 +218,7 @@ sign-off run of the present design unless they say otherwise.
      - medium
      - Follows V2 and V3.
      - startup bench
-     - The rail-servo design starts within 8.9 ms at slow_cold (startup row).
+     - The rail-servo design starts within 10.7 ms at slow_cold (startup row).
    * - V9
      - The power budget line for the bias is out of date.
      - low
@@ -235,7 +235,7 @@ in a fresh clone, and a trim run over mismatch was made at the three corners
 was then worked through by a reviewer with small models of the IFLF equations and
 the design script (M1 and the cases on the later work, which belong to the order
 select and the forms). Status names the whole sign-off run of the rail-servo design
-(Results in the README, commit 668f103).
+(Results in the README, commit d16c3c5).
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ select and the forms). Status names the whole sign-off run of the rail-servo des
      - high
      - The drift budget of M1, our own 96 to 104 Hz row, and no margin smaller than before.
      - cutoff, cutoff_spare, code_step, slope, servo_stability
-     - Met for these rows: cutoff 99.6 to 101.1 Hz, code step 3.48%, slope -29.48 dB/dec, servo phase margin 54.8 deg, supply rejection 53.9 dB. Two figures have less spare than before and are explained in the design log (Margins that fell): the code step over mismatch (4.08% against 3.89%) and the power (53.4 nW against 45.6 nW).
+     - Met for these rows: cutoff 99.6 to 101.1 Hz, code step 3.47%, code step over mismatch 3.81% (with DAC units of four times the area), slope -29.48 dB/dec, servo phase margin 53.4 deg, supply rejection 53.9 dB. The power has less spare than before (53.4 nW against 45.6 nW), for the servos (design log, Margins that fell).
    * - D5
      - Every filter bench took its operating point from ngspice's transient fallback, because the bias had a dead state.
      - medium
@@ -282,19 +282,19 @@ select and the forms). Status names the whole sign-off run of the rail-servo des
      - medium
      - Take them into the bias redesign.
      - headroom, iref_loss
-     - Met: 2.8 mV and 19.1% at worst.
+     - Met: 2.8 mV and 19.7% at worst.
    * - D7
      - The master servo's 25 pF Miller capacitor was a fifth of the integrators' MIM area.
      - low
      - Size the compensation from the new loop.
      - servo_stability
-     - Fixed. 4 pF on the iref pin, 4 pF on the master's drain and 5 pF on the servo tails' line, 13 pF in all, for 54.8 deg or more.
+     - Fixed. 4 pF on the iref pin, 4 pF on the master's drain, 5 pF on the servo tails' line and 2 pF on the gate line, 15 pF in all, for 53.4 deg or more.
    * - D8
      - Over 12 mismatch samples at fast_hot, 9 trimmed dies ended above 105 Hz, with a drift from the trim point of 1.3 to 6.1% by die.
      - high
      - The cutoff row over 10 samples a corner, with the cause found.
      - cutoff_mismatch
-     - Met: 97.5 to 104.1 Hz over 30 samples. The cause is the threshold mismatch of the gm_cell bias mirrors and the small bank legs (design log). It is not removed, so the spare at fast_hot depends on the draw (0.3 Hz and 0.95 Hz in the last two whole runs).
+     - Met: 97.2 to 102.5 Hz over 30 samples, after the trim target and larger DAC units. The cause of the die-to-die drift is the threshold mismatch of the gm_cell bias mirrors and the small bank legs (design log). It is not removed, so the spare at fast_hot depends on the draw (0.3 Hz to 2.5 Hz in the last three whole runs).
    * - M1
      - The drift budget did not add up at fast_hot: half a code step is 1.92% at code 4, and the core alone rises 1.5 to 2.0%.
      - high
@@ -325,13 +325,13 @@ load. Status names the committed design and the run that covers each case.
      - high
      - Rail sinks that turn off at fast_hot.
      - iref_loss at every corner
-     - Fixed. Sinks of 400 and 200 um length. 19.1% at fast_hot, 1.2% at typical, 0.1% at slow_cold. The bank returns by itself when Iref comes back (scratch run of the bias block).
+     - Fixed. Sinks of 400 and 200 um length. 19.7% at fast_hot, 1.2% at typical, 0.1% at slow_cold. The bank returns by itself when Iref comes back (scratch run of the bias block).
    * - B2
      - The reference servo had 36 to 46 deg of phase margin at most codes and corners.
      - high
      - More capacitance on the pin or less gm, and a look at the other poles.
      - servo_stability
-     - Fixed. The cause was the servo tails following the DAC current, a positive path as fast as the loop. A 5 pF filter on the tails' line gives 54.8 to 61.9 deg.
+     - Fixed. The cause was the servo tails following the DAC current, a positive path as fast as the loop. A 5 pF filter on the tails' line gives 53.4 to 61.1 deg.
    * - B3
      - The master servo had 41 to 50 deg at typical and fast_hot.
      - medium
@@ -371,7 +371,7 @@ load. Status names the committed design and the run that covers each case.
 
 Found sound by the reviewer on the draft: the legs' Vds within 1.3 mV of the master's
 at slow_cold and 0.9 mV at fast_hot; start-up from a 100 us ramp at every corner
-(now 8.9 ms at slow_cold in the startup bench); recovery after Iref returns; gate
+(now 10.7 ms at slow_cold in the startup bench); recovery after Iref returns; gate
 current from the iref pin and the master's drain under 0.01% of their currents; a
 3 sigma servo offset moving the bank by 0.1% at most; supply ripple up to 100 Hz
 reaching the bank at 0.03% per 10 mV. Not run by the reviewer: mismatch combined

@@ -5,7 +5,7 @@ EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It runs from
 the chip's 1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C) and is trimmed by a 4-bit
 code to a 100 Hz cutoff. In the last whole sign-off run at the typical, slow_cold
 and fast_hot corners, the trimmed cutoff stayed within 99.6 to 101.1 Hz against
-95 to 105 Hz, and within 97.5 to 104.1 Hz over ten mismatch samples a corner, each
+95 to 105 Hz, and within 97.2 to 102.5 Hz over ten mismatch samples a corner, each
 trimmed on its own. The slope from 100 Hz to 1 kHz was -27.9 to -29.5 dB/dec, the
 THD at 60 mV peak at most 0.42%, the input noise at most 60.0 uVrms and the power
 53.4 nW at typical. Every binding row of the specification and every row of our own
@@ -45,7 +45,7 @@ its extracted netlist.
 ## Results
 
 The table is copied from spec/table.md of the whole sign-off run of 25 December
-2026 on commit 668f103 (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at the typical,
+2026 on commit d16c3c5 (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at the typical,
 slow_cold and fast_hot corners. The three integrators ran as extracted by Magic
 from build/gds/integrator.gds, and the bias block, which is not drawn, as its
 schematic, so signoff labels each figure "on the schematic". Its verdict was
@@ -56,6 +56,11 @@ column is the row's name in the sign-off configuration. signoff/pending lists wh
 is not built yet: the bias block's layout, the order select and the two further
 forms.
 
+The records below (the pins figures, the corner plots, the mismatch record and the
+model records) were made on the commits that they name, before the DAC and
+reference units grew to 0.6 x 120 um. That change moved the typical untrimmed
+cutoff by 0.01 Hz in the whole run.
+
 Over 100 mismatch samples a corner (`make mismatch MISMATCH_BENCHES=psrr`, on
 commit 3920cad, before the 2 pF capacitor on the bias block's gate line), the
 supply rejection is at worst 53.9 dB at typical, 51.3 dB at slow_cold and 57.3 dB
@@ -64,29 +69,29 @@ that record, about ten CPU-hours of transients at slow_cold, has not been run.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| cutoff | -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 101.08 | Hz | typical | 99.578 | 101.08 | met on the schematic |
-| cutoff_mismatch | -3 dB cutoff over mismatch, each sample with its own code chosen at 27 C and 1.2 V, then held | at least 95, at most 105 | 104.05 | Hz | fast_hot sample 1 | 97.483 | 104.05 | met on the schematic |
-| slope | least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.48 | dB/dec | slow_cold | -29.48 | -27.899 | met on the schematic |
-| function_typical | -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 108.44 | Hz | typical | 108.44 | 108.44 | met on the schematic |
-| passband | differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.20198 | dB | fast_hot | -0.20198 | -0.13094 | met on the schematic |
-| psrr | supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 53.9 | dB | slow_cold sample 1 | 53.9 | 74.106 | met on the schematic |
-| psrr_stretch | stretch goal for the supply rejection | at least 55 | 53.9 | dB | slow_cold sample 1 | 53.9 | 74.106 | missed on the schematic (stretch) |
-| thd | THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42125 | % | fast_hot vin_peak=0.06 | 0.39418 | 0.42125 | met on the schematic |
-| thd_stretch | THD at 30 Hz and 100 mV peak differential | at most 2 | 4.136 | % | slow_cold vin_peak=0.1 | 1.5633 | 4.136 | missed on the schematic (stretch) |
-| noise | input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 59.992 | uVrms | fast_hot | 56.061 | 59.992 | met on the schematic |
-| power | mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 53.433 | nW | typical | 53.433 | 53.433 | met on the schematic |
-| code_range_low | cutoff at code 0 against the nominal code | at most -20 | -26.157 | % | fast_hot | -27.13 | -26.157 | met on the schematic |
-| code_range_high | cutoff at code 15 against the nominal code | at least 20 | 23.18 | % | fast_hot | 23.18 | 23.987 | met on the schematic |
-| code_step | largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 3.4823 | % | typical | 3.3578 | 3.4823 | met on the schematic |
-| code_step_mismatch | largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 4.0837 | % | typical sample 1 | 3.4973 | 4.0837 | met on the schematic |
-| cmfb_stability | worst phase margin of the three CMFB loops | at least 45 | 72.739 | deg | typical | 72.739 | 75.174 | met on the schematic |
-| startup | time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 9.4931 | ms | slow_cold | 3.4015 | 9.4931 | met on the schematic |
-| model | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 | 0.078345 | dB | fast_hot | 0.017494 | 0.078345 | met on the schematic |
-| cutoff_spare | -3 dB cutoff after the trim of row cutoff, with 1 Hz to spare on each side of the specification's window | at least 96, at most 104 | 101.08 | Hz | typical | 99.578 | 101.08 | met on the schematic |
-| headroom | smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own, from a transient at rest | at least 0 | 2.7875 | mV | fast_hot | 2.7875 | 60.207 | met on the schematic |
-| psrr_goal | supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 53.9 | dB | slow_cold sample 1 | 53.9 | 74.106 | met on the schematic |
-| servo_stability | worst phase margin of the two bias rail servo loops at codes 0, 8 and 15 | at least 45 | 54.834 | deg | slow_cold | 54.834 | 55.812 | met on the schematic |
-| iref_loss | supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 19.086 | % | fast_hot | 0.11334 | 19.086 | met on the schematic |
+| cutoff | -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 101.08 | Hz | typical | 99.569 | 101.08 | met on the schematic |
+| cutoff_mismatch | -3 dB cutoff over mismatch, each sample with its own code chosen at 27 C and 1.2 V, then held | at least 95, at most 105 | 97.235 | Hz | slow_cold sample 1 | 97.235 | 102.49 | met on the schematic |
+| slope | least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.479 | dB/dec | slow_cold | -29.479 | -27.896 | met on the schematic |
+| function_typical | -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 108.45 | Hz | typical | 108.45 | 108.45 | met on the schematic |
+| passband | differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.20175 | dB | fast_hot | -0.20175 | -0.13055 | met on the schematic |
+| psrr | supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 53.91 | dB | slow_cold sample 1 | 53.91 | 74.267 | met on the schematic |
+| psrr_stretch | stretch goal for the supply rejection | at least 55 | 53.91 | dB | slow_cold sample 1 | 53.91 | 74.267 | missed on the schematic (stretch) |
+| thd | THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42102 | % | fast_hot vin_peak=0.06 | 0.39413 | 0.42102 | met on the schematic |
+| thd_stretch | THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1357 | % | slow_cold vin_peak=0.1 | 1.5631 | 4.1357 | missed on the schematic (stretch) |
+| noise | input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 59.969 | uVrms | fast_hot | 56.025 | 59.969 | met on the schematic |
+| power | mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 53.437 | nW | typical | 53.437 | 53.437 | met on the schematic |
+| code_range_low | cutoff at code 0 against the nominal code | at most -20 | -26.142 | % | fast_hot | -27.129 | -26.142 | met on the schematic |
+| code_range_high | cutoff at code 15 against the nominal code | at least 20 | 23.167 | % | fast_hot | 23.167 | 23.987 | met on the schematic |
+| code_step | largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 3.472 | % | typical | 3.3638 | 3.472 | met on the schematic |
+| code_step_mismatch | largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8083 | % | typical sample 1 | 3.4219 | 3.8083 | met on the schematic |
+| cmfb_stability | worst phase margin of the three CMFB loops | at least 45 | 72.738 | deg | typical | 72.738 | 75.171 | met on the schematic |
+| startup | time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 10.695 | ms | slow_cold | 3.2557 | 10.695 | met on the schematic |
+| model | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 | 0.078645 | dB | fast_hot | 0.017707 | 0.078645 | met on the schematic |
+| cutoff_spare | -3 dB cutoff after the trim of row cutoff, with 1 Hz to spare on each side of the specification's window | at least 96, at most 104 | 101.08 | Hz | typical | 99.569 | 101.08 | met on the schematic |
+| headroom | smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own, from a transient at rest | at least 0 | 2.7945 | mV | fast_hot | 2.7945 | 60.705 | met on the schematic |
+| psrr_goal | supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 53.91 | dB | slow_cold sample 1 | 53.91 | 74.267 | met on the schematic |
+| servo_stability | worst phase margin of the two bias rail servo loops at codes 0, 8 and 15 | at least 45 | 53.425 | deg | typical | 53.425 | 54.027 | met on the schematic |
+| iref_loss | supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 19.65 | % | fast_hot | 0.1121 | 19.65 | met on the schematic |
 | model_cutoff | -3 dB cutoff of the Verilog-A model at the nominal code, untrimmed, with its parameters from block benches | at least 102, at most 114 | 108.98 | Hz | typical | 108.98 | 108.98 | met on the schematic |
 
 The integrator's own configuration (`signoff run signoff/integrator.toml`) passed
@@ -272,14 +277,14 @@ section gave these, on the extracted integrator and the bias schematic:
 
 | Corner | error_db | Model fc_hz | Transistor fc | Row model (at most 1 dB) |
 |---|---|---|---|---|
-| typical | 0.033 | 108.98 Hz | 108.44 Hz | met |
-| slow_cold | 0.017 | 99.80 Hz | 99.58 Hz | met |
-| fast_hot | 0.078 | 121.65 Hz | 120.58 Hz | met |
+| typical | 0.033 | 108.98 Hz | 108.46 Hz | met |
+| slow_cold | 0.018 | 99.80 Hz | 99.57 Hz | met |
+| fast_hot | 0.079 | 121.70 Hz | 120.62 Hz | met |
 
 Our own row model_cutoff holds the model's untrimmed cutoff to 102 to 114 Hz at
 typical, so that the model follows a circuit fault. In the same run the faults
 check applied tests/faults/short_int3_leg.patch to a copy of the project, and the
-model's cutoff fell to 84.96 Hz at typical, so the row failed as it should. The
+model's cutoff fell to 84.97 Hz at typical, so the row failed as it should. The
 shortened leg shows in the model as INT3's second-stage tail falling from 0.519 to
 0.472 nA.
 
