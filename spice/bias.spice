@@ -11,7 +11,7 @@
 
 * GATE LINE
 Xgate_feed gate_line dac_out vdd vdd sg13_lv_pmos w=1u l=40u  $ half the DAC current
-Xgate_diode gate_line gate_line vss vss sg13_lv_nmos w=0.15u l=1000u  $ 0.25 V at fast_hot, 0.36 V at slow_cold
+Xgate_diode gate_line gate_line vss vss sg13_lv_nmos w=0.15u l=1000u  $ 0.24 V at fast_hot, 0.36 V at slow_cold
 Xgate_filter gate_line vss cap_cmim w=36.5u l=36.5u  $ 2 pF, without which a code step at slow_cold was too stiff to simulate
 
 * REFERENCE
@@ -122,8 +122,8 @@ Xinverter3_up dump3 code3 vdd vdd sg13_lv_pmos w=0.15u l=2u
 Xinverter3_down dump3 code3 vss vss sg13_lv_nmos w=0.15u l=100u
 
 * TURNAROUND
-* L of 40 um keeps the pair's gate current under 0.3% of its current at fast_hot,
-* where 100 um lost 4%. Twice the old pair's area halves its mismatch.
+* At L = 40 um the pair loses 0.8% of its current to its own gates at fast_hot, where
+* 100 um lost 3 to 5%. Four times the old pair's area halves its mismatch.
 Xturn_diode dac_out dac_out vdd vdd sg13_lv_pmos w=2u l=40u ng=2
 Xturn_mirror master_drain dac_out vdd vdd sg13_lv_pmos w=2u l=40u ng=2
 
