@@ -9,7 +9,8 @@ from icefall import measure
 THD_FUNDAMENTAL_HZ = 30.0
 THD_PERIODS = 3
 TUNE_CODES = 16
-CMFB_LOOPS = ("int1", "int2", "int3")
+INTEGRATORS = ("int1", "int2", "int3")
+CMFB_LOOPS = INTEGRATORS
 SERVO_LOOPS = ("ref", "master")
 SERVO_CODES = (0, 8, 15)
 NOMINAL_CODE = 8
@@ -135,12 +136,14 @@ def stability(folder):
 
 def startup(folder):
     path = folder / "startup.dat"
-    time, (positive, negative) = read_wrdata(path, vectors=2)
-    settle = [
-        _measured(path, measure.settle_time_s, time, output, SETTLE_TOLERANCE_V, RAMP_END_S)
-        for output in (positive, negative)
-    ]
-    return {"settle_ms": 1e3 * max(settle)}
+    time, outputs = read_wrdata(path, vectors=2 * len(INTEGRATORS))
+    figures = {}
+    for index, name in enumerate(INTEGRATORS):
+        sides = outputs[2 * index:2 * index + 2]
+        settle = [_measured(path, measure.settle_time_s, time, side, SETTLE_TOLERANCE_V, RAMP_END_S)
+                  for side in sides]
+        figures[f"settle_{name}_ms"] = 1e3 * max(settle)
+    return {"settle_ms": max(figures.values()), **figures}
 
 
 ENTRIES = {

@@ -144,15 +144,29 @@ def test_stability_missing_servo_loop_fails(tmp_path):
 
 
 def test_startup():
-    # After the 100 us ramp outp falls 0.3 V with tau 3.6 ms and outn rises 0.2 V with tau 5 ms
+    # Each side settles from its offset with its own tau after the 100 us ramp
+    # (make_case.py), and each integrator takes its slower side.
     values = figures("startup", CASES / "startup")
-    assert values == {"settle_ms": pytest.approx(5.0 * math.log(0.2 / 0.005), rel=0.01)}
+    assert values["settle_int1_ms"] == pytest.approx(5.0 * math.log(0.2 / 0.005), rel=0.01)
+    assert values["settle_int2_ms"] == pytest.approx(2.0 * math.log(0.1 / 0.005), rel=0.01)
+    assert values["settle_int3_ms"] == pytest.approx(8.0 * math.log(0.25 / 0.005), rel=0.01)
+    assert values["settle_ms"] == values["settle_int3_ms"]
 
 
-def test_startup_takes_the_later_output_in_either_column(tmp_path):
+def test_startup_takes_the_slowest_output_wherever_it_stands(tmp_path):
     rows = [line.split() for line in (CASES / "startup" / "startup.dat").read_text().splitlines()]
-    (tmp_path / "startup.dat").write_text("".join(" ".join(row[2:] + row[:2]) + "\n" for row in rows))
-    assert figures("startup", tmp_path) == figures("startup", CASES / "startup")
+    (tmp_path / "startup.dat").write_text("".join(" ".join(row[8:] + row[:8]) + "\n" for row in rows))
+    values = figures("startup", tmp_path)
+    assert values["settle_int1_ms"] == pytest.approx(8.0 * math.log(0.25 / 0.005), rel=0.01)
+    assert values["settle_ms"] == figures("startup", CASES / "startup")["settle_ms"]
+
+
+def test_startup_with_two_outputs_fails(tmp_path):
+    rows = [line.split() for line in (CASES / "startup" / "startup.dat").read_text().splitlines()]
+    (tmp_path / "startup.dat").write_text("".join(" ".join(row[:4]) + "\n" for row in rows))
+    run = post("startup", tmp_path)
+    assert run.returncode != 0
+    assert "columns" in run.stderr
 
 
 # FAILURES
