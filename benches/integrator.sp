@@ -61,9 +61,10 @@ itest3_n v3n vss dc 0 ac 1
 .nodeset v(outp)=0.55 v(outn)=0.55 v(v2p)=0.55 v(v2n)=0.55 v(v3p)=0.55 v(v3n)=0.55
 
 .control
-* The bank's servos have a dead operating point at slow_cold, so the operating
-* point comes from a 20 ms transient from zero, as in the bias block bench. The
-* AC run keeps its operating point as plot op1, so that one transient serves both.
+* Each integrator here has no feedback around it, so its outputs have no DC point
+* that Newton's method finds, unlike the filter's. The operating point is the end of
+* a 20 ms transient from zero, and the AC run keeps it as plot op1, so that one
+* transient serves both.
 optran 0 0 0 10u 20m 0
 option keepopinfo
 

@@ -14,12 +14,6 @@ vvdd vdd vss {vdd}
 vdrive drive vss dc 0
 .include benches/surroundings.spice
 
-* OPERATING POINT
-* As in the testbench, the CMFB loops have a dead state that ngspice's own operating
-* point finds at slow_cold without a hint.
-.nodeset v(outp)=0.55 v(outn)=0.55 v(xdut.v2p)=0.55 v(xdut.v2n)=0.55
-+ v(xdut.v3p)=0.55 v(xdut.v3n)=0.55
-
 * INJECTION POINTS
 vinject_int1 int1_line int1_driver dc 0 ac 0
 vinject_int2 int2_line int2_driver dc 0 ac 0
@@ -33,11 +27,6 @@ iinject_ref vss ref_driver dc 0 ac 0
 iinject_master vss master_driver dc 0 ac 0
 
 .control
-* Newton's method and gmin and source stepping are off, since Newton's method
-* failed at slow_cold, so the operating point comes from a transient from zero. At
-* 20 ms INT3's outputs can still be slewing at slow_cold, and a loop measured there
-* reads far too little phase margin, so the transient runs for 100 ms.
-optran 0 0 0 10u 100m 0
 foreach code 8 0 15
   let b0 = $code - 2 * floor($code / 2)
   let b1 = floor($code / 2) - 2 * floor($code / 4)

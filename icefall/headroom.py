@@ -8,7 +8,7 @@ from pathlib import Path
 
 from icefall import post
 from icefall.figures import number as finite_number
-from icefall.simulate import simulate
+from icefall.simulate import simulate_settled
 
 
 @dataclass(frozen=True)
@@ -47,8 +47,10 @@ RULES = (
          "by construction", capacitor=True),
     Rule(None, "integrator", "INT3's third stage is unbiased and its tails are off by design",
          within="xdut.xopen.xint3", nets=("xstage3_tail_*",)),
-    Rule("cmfb_diode", "integrator", "the CMFB loop sets their current, so a low Vds shows as a "
-         "common-mode offset", kind="nmos", nets=("control", "xcmfb_sense")),
+    Rule(None, "integrator", "the start-up path's sense device sits in triode at rest on purpose",
+         kind="nmos", nets=("xcmfb_sense",)),
+    Rule("cmfb_diode", "integrator", "the CMFB loop sets its current, so a low Vds shows as a "
+         "common-mode offset", kind="nmos", nets=("control",)),
     Rule(None, "bias", "DAC steering switches run in triode or off on purpose",
          names=("*steer*", "*dump*")),
     Rule(None, "bias", "code inverters sit at the rails on purpose", names=("*inverter*",)),
@@ -71,9 +73,6 @@ KIT_DEVICES = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 KIT_DEVICE_PORTS = 4
 PASSIVE_DEVICES = {"cap_cmim": 2}
 TITLE = "icefall-step headroom of every device"
-TRANSIENT_STEP = "100u"
-TRANSIENT_STOP = "20m"
-TRANSIENT_STOP_S = 20e-3
 RESULTS = "headroom.txt"
 INLINE_COMMENT = re.compile(r"\s[$;].*$")
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.I)
@@ -331,7 +330,7 @@ def bench_lines(testbench, cells, root=ROOT):
 
 def deck_body(devices, testbench):
     lines = [
-        "* Each device's Vds at the end of a transient of the filter at rest goes to",
+        "* Each device's Vds at the filter's operating point at rest goes to",
         f"* {RESULTS}, one line a device. The vector is dropped after each line, so a",
         "* device that ngspice cannot find leaves its value empty.",
         *testbench,
@@ -340,14 +339,13 @@ def deck_body(devices, testbench):
         "vdrive drive vss dc 0",
         "",
         ".control",
-        f"tran {TRANSIENT_STEP} {TRANSIENT_STOP}",
-        "let last = length(time) - 1",
+        "op",
         f"echo -n > {RESULTS}",
         "",
         "* COMMON MODE OFFSETS",
     ]
     for name, positive, negative in OUTPUTS:
-        lines.append(f"let offset = (v({positive})[last] + v({negative})[last]) / 2 - v(vcm)[last]")
+        lines.append(f"let offset = (v({positive}) + v({negative})) / 2 - v(vcm)")
         lines.append(f'echo "{OFFSET_RECORD} {name} $&offset" >> {RESULTS}')
         lines.append("unlet offset")
     lines += ["", "* DEVICES"]
@@ -361,9 +359,9 @@ def deck_body(devices, testbench):
     lines += [
         "",
         "* END OF RECORD",
-        "* A missing end line or an early stop marks a failed run.",
-        "let stop = time[last]",
-        f'echo "{END_RECORD} $&stop" >> {RESULTS}',
+        "* A missing end line marks a failed run, and the supply a run at another corner.",
+        "let supply = v(vdd)",
+        f'echo "{END_RECORD} $&supply" >> {RESULTS}',
         ".endc",
         ".end",
     ]
@@ -376,24 +374,24 @@ def deck_body(devices, testbench):
 class Results:
     vds: dict      # group to device to Vds
     offsets: dict  # integrator to common-mode offset
-    stop: float
+    supply: float
 
 
-def read_results(path):
+def read_results(path, supply):
     path = Path(path)
     if not path.is_file():
         raise ResultsError(f"{path}: file missing")
     vds = {group: {} for group in GROUPS}
     offsets = {}
-    stop = None
+    recorded_supply = None
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields:
             continue
-        if stop is not None:
+        if recorded_supply is not None:
             raise ResultsError(f"{path}:{number}: text after the end record")
         if len(fields) == 2 and fields[0] == END_RECORD:
-            stop = _number(path, number, fields[1])
+            recorded_supply = _number(path, number, fields[1])
             continue
         if len(fields) != 3:
             raise ResultsError(f"{path}:{number}: {len(fields)} fields, expected group, device and vds")
@@ -410,17 +408,17 @@ def read_results(path):
         vds[group][name] = _number(path, number, value)
 
     # The end record is written last, so a run cut short leaves none.
-    if stop is None:
+    if recorded_supply is None:
         raise ResultsError(f"{path}: file empty or without its end record")
-    if not math.isclose(stop, TRANSIENT_STOP_S, rel_tol=1e-6):
-        raise ResultsError(f"{path}: transient stopped at {stop} s, not {TRANSIENT_STOP_S} s")
+    if not math.isclose(recorded_supply, supply, rel_tol=1e-6):
+        raise ResultsError(f"{path}: supply of {recorded_supply} V at the operating point, not {supply} V")
     for group, devices in vds.items():
         if not devices:
             raise ResultsError(f"{path}: no device in group {group}")
     missing = [name for name, _, _ in OUTPUTS if name not in offsets]
     if missing or len(offsets) != len(OUTPUTS):
         raise ResultsError(f"{path}: offsets of {sorted(offsets)}, expected {[name for name, _, _ in OUTPUTS]}")
-    return Results(vds, offsets, stop)
+    return Results(vds, offsets, recorded_supply)
 
 
 def _number(path, line, text):
@@ -491,19 +489,20 @@ def setting(name):
     return text
 
 
-def temperature():
-    text = setting("SIGNOFF_TEMP")
+def numeric_setting(name):
+    text = setting(name)
     try:
         return float(text)
     except ValueError:
-        raise ResultsError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+        raise ResultsError(f"{name} is not a number: {text!r}") from None
 
 
 def run():
     folder = Path(setting("SIGNOFF_DIR"))
     header = Path(setting("SIGNOFF_HEADER")).read_text()
     netlist = Path(setting("SIGNOFF_NETLIST"))
-    celsius = temperature()
+    celsius = numeric_setting("SIGNOFF_TEMP")
+    supply = numeric_setting("SIGNOFF_VDD")
 
     # DEVICES OF THIS RUN
     cells = read_library((netlist,))
@@ -511,14 +510,15 @@ def run():
     devices = expand(library, top_instance(ROOT / TESTBENCH))
     grouped = {device.name: device for device in devices if group_of(device) is not None}
 
-    # TRANSIENT AT REST
-    simulate(folder, TITLE, header, deck_body(devices, bench_lines(ROOT / TESTBENCH, cells)))
-    results = read_results(folder / RESULTS)
+    # OPERATING POINT AT REST
+    settling = simulate_settled(folder, TITLE, header, deck_body(devices, bench_lines(ROOT / TESTBENCH, cells)))
+    results = read_results(folder / RESULTS, supply)
     recorded = {name for devices in results.vds.values() for name in devices}
     if recorded != set(grouped):
         unread = sorted(set(grouped) - recorded) + sorted(recorded - set(grouped))
         raise ResultsError(f"{folder / RESULTS}: records differ from the deck's devices: {', '.join(unread[:5])}")
     values, worst = figures(results, celsius)
+    values.update(settling)
     device = grouped[worst]
     return values, f"{worst} from {device.drain} to {device.source}"
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from icefall import measure, post
 from icefall.figures import add
-from icefall.simulate import simulate
+from icefall.simulate import simulate, simulate_settled
 from icefall.trim import corner_conditions, deck_body
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -226,7 +226,7 @@ def gm_cell(run, header, currents, temperature):
 
 
 def node_capacitances(run, header, surroundings):
-    simulate(run, "icefall-step node capacitance of the three integrators", header, deck_body("capacitance.sp"))
+    simulate_settled(run, "icefall-step node capacitance of the three integrators", header, deck_body("capacitance.sp"))
     return capacitances(read_figures(run / "run.log"), load_capacitance(surroundings), run / "run.log")
 
 
@@ -283,7 +283,7 @@ def main():
 
     # TRANSISTORS
     run = folder / "transistors"
-    simulate(run, "icefall-step response at the nominal code", header, deck_body("response.sp"))
+    simulate_settled(run, "icefall-step response at the nominal code", header, deck_body("response.sp"))
     freq, level = _response(run / RESPONSE_FILE)
 
     model_cutoff = post._measured(folder / "model" / MODEL_RESPONSE_FILE, measure.cutoff_hz, model_freq, model_level)

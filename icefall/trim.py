@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from icefall import post
-from icefall.simulate import simulate
+from icefall.simulate import simulate_settled
 
 # The code is chosen for 99.3 Hz at 27 C and 1.2 V, 0.7% under 100 Hz, because the
 # trimmed cutoff drifts by about -0.7%, 0 and +2.8 to 3.0% from there to slow_cold,
@@ -77,19 +77,22 @@ def successive_approximation(cutoff_at, target=TARGET_HZ, bits=CODE_BITS):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    settling = []
 
     # CODE SEARCH AT 27 C AND 1.2 V
     def search_cutoff(trial):
         run = folder / f"search_code{trial}"
-        simulate(run, f"icefall-step trim search at code {trial}", header_at(header, TRIM_TEMP, TRIM_VDD),
-                 with_code(deck_body("response.sp"), trial))
+        settling.append(simulate_settled(run, f"icefall-step trim search at code {trial}",
+                                         header_at(header, TRIM_TEMP, TRIM_VDD),
+                                         with_code(deck_body("response.sp"), trial)))
         return post.response(run)["fc_hz"]
 
     code, cutoffs = successive_approximation(search_cutoff)
 
     # RESPONSE AT THE CORNER
     corner = folder / "corner"
-    simulate(corner, "icefall-step trimmed response", header, with_code(deck_body("response.sp"), code))
+    settling.append(simulate_settled(corner, "icefall-step trimmed response", header,
+                                     with_code(deck_body("response.sp"), code)))
     figures = post.response(corner)
 
     # DRIFT SPLIT
@@ -102,8 +105,8 @@ def main():
             split[name] = figures["fc_hz"]
             continue
         run = folder / name
-        simulate(run, f"icefall-step trimmed response, {name} alone", header_at(header, temp, vdd),
-                 with_code(deck_body("response.sp"), code))
+        settling.append(simulate_settled(run, f"icefall-step trimmed response, {name} alone",
+                                         header_at(header, temp, vdd), with_code(deck_body("response.sp"), code)))
         split[name] = post.response(run)["fc_hz"]
 
     print(f"code = {code}")
@@ -112,6 +115,8 @@ def main():
     print(f"fc_temperature_hz = {split['temperature']:.6g}")
     print(f"fc_supply_hz = {split['supply']:.6g}")
     print(f"fc_hz = {figures['fc_hz']:.6g}")
+    for name in settling[0]:
+        print(f"{name} = {max(run[name] for run in settling):.6g}")
 
 
 if __name__ == "__main__":

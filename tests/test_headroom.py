@@ -24,6 +24,7 @@ from icefall.headroom import (
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "headroom"
+SUPPLY = 1.2
 BOLTZMANN_OVER_CHARGE = 1.380649e-23 / 1.602176634e-19
 SCHEMATIC_CELLS = ("integrator", "gm_cell", "cmfb", "bias")
 
@@ -90,9 +91,9 @@ def test_deck_lines_of_a_small_hierarchy():
     assert lines.count('echo "margin xdut.xload_p $&vds" >> headroom.txt') == 1
     assert sum(line.startswith("let vds = ") for line in lines) == 7
     assert lines.count("unlet vds") == 7
-    assert "tran 100u 20m" in lines
+    assert "op" in lines
     assert not [line for line in lines if line.startswith("optran")]
-    assert lines[-3] == 'echo "end $&stop" >> headroom.txt'
+    assert lines[-3] == 'echo "end $&supply" >> headroom.txt'
 
 
 @pytest.mark.parametrize("case, message", [
@@ -181,7 +182,8 @@ INTEGRATOR_GROUPS = {
     "xcmfb.xsense_pair": "margin",
     "xcmfb.xref_pair": "margin",
     "xcmfb.xcontrol": "cmfb_diode",
-    "xcmfb.xsense": "cmfb_diode",
+    "xcmfb.xsense": None,
+    "xcmfb.xstart": "margin",
 }
 INT3_GROUPS = {
     # bias3 is on vdd, so the stage's diode has its drain on its source
@@ -221,8 +223,9 @@ def test_rules_sort_an_extracted_integrator_as_its_schematic():
     by_name = {device.name: group_of(device) for device in extracted}
     for integrator in ("xint1", "xint3"):
         assert by_name[f"xdut.xopen.{integrator}.x0"] is None
-        assert by_name[f"xdut.xopen.{integrator}.x1"] == "cmfb_diode"
+        assert by_name[f"xdut.xopen.{integrator}.x1"] is None
         assert by_name[f"xdut.xopen.{integrator}.x8"] == "cmfb_diode"
+        assert by_name[f"xdut.xopen.{integrator}.x20"] == "margin"
         assert by_name[f"xdut.xopen.{integrator}.x6"] == "margin"
     assert by_name["xdut.xopen.xint1.x5"] == "margin"
     assert by_name["xdut.xopen.xint3.x5"] is None
@@ -234,7 +237,10 @@ def test_filter_groups_on_the_schematic(tmp_path):
     groups = {device.name: group_of(device) for device in devices}
     assert len(groups) == len(devices)
     assert sorted(name for name, group in groups.items() if group == "cmfb_diode") == sorted(
-        f"xdut.xopen.xint{k}.xcmfb.{name}" for k in (1, 2, 3) for name in ("xcontrol", "xsense"))
+        f"xdut.xopen.xint{k}.xcmfb.xcontrol" for k in (1, 2, 3))
+    for k in (1, 2, 3):
+        assert groups[f"xdut.xopen.xint{k}.xcmfb.xsense"] is None
+        assert groups[f"xdut.xopen.xint{k}.xcmfb.xstart_p"] == "margin"
     assert not [name for name, group in groups.items()
                 if name.startswith("xdut.xopen.xint3.xstage3.") and group is not None]
     for k in (1, 2):
@@ -256,13 +262,12 @@ def test_testbench_keeps_the_top_level_and_drops_the_run_cells(tmp_path):
     assert ".include spice/integrator.spice" not in lines
     assert ".include spice/icefall_step.spice" in lines
     assert [line for line in lines if line.lower().startswith("xdut ")]
-    assert [line for line in lines if line.startswith(".nodeset")]
 
 
 # RESULTS AND FIGURES
 
 def figures_of_case(name, celsius=27):
-    return figures(read_results(CASES / name / "headroom.txt"), celsius)
+    return figures(read_results(CASES / name / "headroom.txt", SUPPLY), celsius)
 
 
 def test_worst_first():
@@ -328,12 +333,12 @@ def test_mismatch_without_its_pairs_fails(bottom, message):
 ])
 def test_bad_results_fail(case, message):
     with pytest.raises(ResultsError, match=message):
-        read_results(CASES / case / "headroom.txt")
+        read_results(CASES / case / "headroom.txt", SUPPLY)
 
 
 def test_missing_results_fail(tmp_path):
     with pytest.raises(ResultsError, match="headroom.txt: file missing"):
-        read_results(tmp_path / "headroom.txt")
+        read_results(tmp_path / "headroom.txt", SUPPLY)
 
 
 def edited_case(tmp_path, keep=lambda line: True, old=None, new=None):
@@ -346,29 +351,29 @@ def edited_case(tmp_path, keep=lambda line: True, old=None, new=None):
     return path
 
 
-def test_short_transient_fails(tmp_path):
-    with pytest.raises(ResultsError, match="transient stopped"):
-        read_results(edited_case(tmp_path, old="end 0.02", new="end 0.0123"))
+def test_other_supply_fails(tmp_path):
+    with pytest.raises(ResultsError, match="supply of 1.08 V"):
+        read_results(edited_case(tmp_path, old="end 1.2", new="end 1.08"), SUPPLY)
 
 
 def test_text_after_the_end_fails(tmp_path):
     with pytest.raises(ResultsError, match="after the end record"):
-        read_results(edited_case(tmp_path, old="end 0.02", new="end 0.02\nmargin xdut.x1 0.3"))
+        read_results(edited_case(tmp_path, old="end 1.2", new="end 1.2\nmargin xdut.x1 0.3"), SUPPLY)
 
 
 @pytest.mark.parametrize("group", ["cmfb_diode", "bottom", "margin", "servo"])
 def test_group_without_devices_fails(tmp_path, group):
     with pytest.raises(ResultsError, match=f"no device in group {group}"):
-        read_results(edited_case(tmp_path, keep=lambda line: not line.startswith(f"{group} ")))
+        read_results(edited_case(tmp_path, keep=lambda line: not line.startswith(f"{group} ")), SUPPLY)
 
 
 def test_missing_offset_fails(tmp_path):
     with pytest.raises(ResultsError, match="offsets of"):
-        read_results(edited_case(tmp_path, keep=lambda line: not line.startswith("cm_offset int2 ")))
+        read_results(edited_case(tmp_path, keep=lambda line: not line.startswith("cm_offset int2 ")), SUPPLY)
 
 
 def test_missing_input_device_fails(tmp_path):
-    results = read_results(edited_case(tmp_path, keep=lambda line: "xbias.xmaster " not in line))
+    results = read_results(edited_case(tmp_path, keep=lambda line: "xbias.xmaster " not in line), SUPPLY)
     with pytest.raises(ResultsError, match="no Vds of xdut.xopen.xbias.xmaster"):
         figures(results, 27)
 
@@ -379,6 +384,7 @@ def test_missing_input_device_fails(tmp_path):
 
 FAKE_NGSPICE = """\
 import re
+import struct
 import sys
 from pathlib import Path
 
@@ -387,12 +393,25 @@ deck = Path(sys.argv[-1]).read_text()
 if mode == "error":
     print("Error: no such vector vds")
     sys.exit(1)
+
+# The start-up transient leaves every watched node at 0.55 V in its raw file.
+if "write settle.raw" in deck:
+    names = ["time", "v(outp)", "v(outn)", "v(xdut.xopen.v2p)", "v(xdut.xopen.v2n)", "v(xdut.xopen.v3p)",
+             "v(xdut.xopen.v3n)", "v(xdut.xopen.xbias.gate_line)", "v(xdut.xopen.xbias.master_rail)",
+             "v(xdut.xopen.xbias.ref_rail)"]
+    header = ["Title: fake", "Flags: real", f"No. Variables: {{len(names)}}", "No. Points: 1", "Variables:"]
+    header += [f"\\t{{index}}\\t{{name}}\\tvoltage" for index, name in enumerate(names)]
+    values = [0.02] + [0.55] * (len(names) - 1)
+    Path("settle.raw").write_bytes(("\\n".join(header) + "\\nBinary:\\n").encode() + struct.pack(f"<{{len(values)}}d", *values))
+    sys.exit(0)
+for wanted in re.findall(r'^echo "settled (\\S+) \\$&probe"$', deck, flags=re.M):
+    print(f"settled {{wanted}} 0.55")
 records = re.findall(r'^echo "(\\S+) (\\S+) \\$&\\w+" >> headroom.txt$', deck, flags=re.M)
 lines = [f"{{group}} {{name}} {{0.001 if group == 'cm_offset' else 0.25}}" for group, name in records]
 if mode == "dropped":
     lines.pop()
 if mode != "cut":
-    lines.append("end 0.02")
+    lines.append("end 1.2")
 Path("headroom.txt").write_text("\\n".join(lines) + "\\n")
 """
 
@@ -412,6 +431,7 @@ def command(tmp_path, mode="ok", netlist=None):
         SIGNOFF_HEADER=str(header),
         SIGNOFF_NETLIST=str(netlist or schematic_netlist(tmp_path)),
         SIGNOFF_TEMP="27",
+        SIGNOFF_VDD="1.2",
     )
     return subprocess.run([sys.executable, "-m", "icefall.headroom"], cwd=ROOT, env=environment,
                           capture_output=True, text=True, timeout=120)
@@ -472,4 +492,4 @@ def test_command_needs_the_temperature(tmp_path, monkeypatch, temperature, messa
     else:
         monkeypatch.setenv("SIGNOFF_TEMP", temperature)
     with pytest.raises(ResultsError, match=message):
-        headroom.temperature()
+        headroom.numeric_setting("SIGNOFF_TEMP")

@@ -9,7 +9,8 @@ xtail tail vdd vdd vdd sg13_lv_pmos w=0.15u l=30u
 xsense_pair sense out tail vdd sg13_lv_pmos w=2u l=28u
 xref_pair control vcm tail vdd sg13_lv_pmos w=2u l=28u
 xcontrol control control vss vss sg13_lv_nmos w=0.15u l=200u
-xsense sense sense vss vss sg13_lv_nmos w=0.15u l=200u
+xsense sense control vss vss sg13_lv_nmos w=0.15u l=50u
+xstart vdd sense out vss sg13_lv_nmos w=0.15u l=10u
 .ends cmfb
 
 .subckt servo_amplifier vdd vss plus minus out
