@@ -31,21 +31,21 @@ Xbias vdd 0 iref vcm code0 code1 code2 code3 int1_stage1 int1_stage2 int1_stage3
 * Each leg drives the PMOS diode of its block, on a supply of its own so that the
 * block's own supply current can be read apart from the legs
 Vmeter_int1_stage1 load_supply load_int1_stage1 0
-Xload_int1_stage1 int1_stage1 int1_stage1 load_int1_stage1 load_int1_stage1 sg13_lv_pmos w=0.3u l=100u
+Xload_int1_stage1 int1_stage1 int1_stage1 load_int1_stage1 load_int1_stage1 sg13_lv_pmos w=1.2u l=100u
 Vmeter_int1_stage2 load_supply load_int1_stage2 0
-Xload_int1_stage2 int1_stage2 int1_stage2 load_int1_stage2 load_int1_stage2 sg13_lv_pmos w=0.3u l=100u
+Xload_int1_stage2 int1_stage2 int1_stage2 load_int1_stage2 load_int1_stage2 sg13_lv_pmos w=1.2u l=100u
 Vmeter_int1_stage3 load_supply load_int1_stage3 0
-Xload_int1_stage3 int1_stage3 int1_stage3 load_int1_stage3 load_int1_stage3 sg13_lv_pmos w=0.3u l=100u
+Xload_int1_stage3 int1_stage3 int1_stage3 load_int1_stage3 load_int1_stage3 sg13_lv_pmos w=1.2u l=100u
 Vmeter_int2_stage1 load_supply load_int2_stage1 0
-Xload_int2_stage1 int2_stage1 int2_stage1 load_int2_stage1 load_int2_stage1 sg13_lv_pmos w=0.3u l=100u
+Xload_int2_stage1 int2_stage1 int2_stage1 load_int2_stage1 load_int2_stage1 sg13_lv_pmos w=1.2u l=100u
 Vmeter_int2_stage2 load_supply load_int2_stage2 0
-Xload_int2_stage2 int2_stage2 int2_stage2 load_int2_stage2 load_int2_stage2 sg13_lv_pmos w=0.3u l=100u
+Xload_int2_stage2 int2_stage2 int2_stage2 load_int2_stage2 load_int2_stage2 sg13_lv_pmos w=1.2u l=100u
 Vmeter_int2_stage3 load_supply load_int2_stage3 0
-Xload_int2_stage3 int2_stage3 int2_stage3 load_int2_stage3 load_int2_stage3 sg13_lv_pmos w=0.3u l=100u
+Xload_int2_stage3 int2_stage3 int2_stage3 load_int2_stage3 load_int2_stage3 sg13_lv_pmos w=1.2u l=100u
 Vmeter_int3_stage1 load_supply load_int3_stage1 0
-Xload_int3_stage1 int3_stage1 int3_stage1 load_int3_stage1 load_int3_stage1 sg13_lv_pmos w=0.3u l=100u
+Xload_int3_stage1 int3_stage1 int3_stage1 load_int3_stage1 load_int3_stage1 sg13_lv_pmos w=1.2u l=100u
 Vmeter_int3_stage2 load_supply load_int3_stage2 0
-Xload_int3_stage2 int3_stage2 int3_stage2 load_int3_stage2 load_int3_stage2 sg13_lv_pmos w=0.3u l=100u
+Xload_int3_stage2 int3_stage2 int3_stage2 load_int3_stage2 load_int3_stage2 sg13_lv_pmos w=1.2u l=100u
 Vmeter_int1_cmfb load_supply load_int1_cmfb 0
 Xload_int1_cmfb int1_cmfb int1_cmfb load_int1_cmfb load_int1_cmfb sg13_lv_pmos w=0.15u l=30u
 Vmeter_int2_cmfb load_supply load_int2_cmfb 0
@@ -58,18 +58,18 @@ Xload_int3_cmfb int3_cmfb int3_cmfb load_int3_cmfb load_int3_cmfb sg13_lv_pmos w
 * point comes from a 20 ms transient from zero.
 optran 0 0 0 10u 20m 0
 set legs = ( int1_stage1 int1_stage2 int1_stage3 int2_stage1 int2_stage2 int2_stage3 int3_stage1 int3_stage2 int1_cmfb int2_cmfb int3_cmfb )
-let master_fingers = 82
-let fingers_int1_stage1 = 100
-let fingers_int1_stage2 = 7
-let fingers_int1_stage3 = 100
-let fingers_int2_stage1 = 16
-let fingers_int2_stage2 = 22
-let fingers_int2_stage3 = 37
-let fingers_int3_stage1 = 22
-let fingers_int3_stage2 = 22
-let fingers_int1_cmfb = 52
-let fingers_int2_cmfb = 19
-let fingers_int3_cmfb = 11
+let master_fingers = 96
+let fingers_int1_stage1 = 138
+let fingers_int1_stage2 = 9
+let fingers_int1_stage3 = 138
+let fingers_int2_stage1 = 22
+let fingers_int2_stage2 = 28
+let fingers_int2_stage3 = 47
+let fingers_int3_stage1 = 24
+let fingers_int3_stage2 = 24
+let fingers_int1_cmfb = 71
+let fingers_int2_cmfb = 24
+let fingers_int3_cmfb = 12
 
 * CODE SWEEP
 * Master current at codes 0, 8 and 15

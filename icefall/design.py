@@ -16,17 +16,20 @@ FIT_POINTS = 301
 PUBLISHED_COEFFICIENTS = (0.979, 0.726, 0.820)
 
 # NODE CAPACITANCE PER SIDE
-# From the capacitance bench at typical, schematic with estimated wire loads,
-# until the integrator is drawn and extracted
-NODE_CAPACITANCE = (22.18e-12, 20.55e-12, 20.50e-12)
+# From the capacitance bench at typical on the extracted integrator, the 1 pF load
+# on node 1 included
+NODE_CAPACITANCE = (23.71e-12, 21.21e-12, 21.05e-12)
 
 # BIAS BANK
-GM_PER_LEG_CURRENT = 17.745  # S/A, gm_cell bench at typical and 1 nA
+# gm per leg current from the gm_cell bench at typical, at each of its leg currents.
+# It falls by 9% from 0.18 to 2.6 nA as the 56 um pairs leave weak inversion, and a
+# single figure left INT1 slow against the rest, which steepened the slope.
+GM_PER_LEG_CURRENT = ((180e-12, 17.553), (1e-9, 17.021), (2.6e-9, 16.049))  # A, S/A
 LOAD_RATIO = 4
 MASTER_CURRENT = 2e-9
 MIN_MASTER_FINGERS = 43
 MAX_MASTER_FINGERS = 100
-V3_SCALE_RANGE = (2.0, 3.0)
+V3_SCALE_RANGE = (2.0, 2.5)  # a V3 scale of 3.43 raised the THD at 60 mV from 0.43 to 0.78%
 V3_SCALE_STEP = 0.001
 LEG_TOLERANCE = 0.013
 VDD = 1.2
@@ -201,8 +204,26 @@ def stage_transconductance(integrator_gm, gains, v3_scale):
     }
 
 
+def gm_per_leg(current, table=GM_PER_LEG_CURRENT):
+    """gm per leg current at each current, by a straight line in log current through the
+    table's points, held flat beyond its ends. A plain number stands for a flat table."""
+    if np.isscalar(table):
+        return table * np.ones_like(np.asarray(current, dtype=float))
+    currents, ratios = zip(*table)
+    return np.interp(np.log(np.asarray(current, dtype=float)), np.log(currents), ratios)
+
+
+def leg_current(gm, table=GM_PER_LEG_CURRENT, rounds=8):
+    """The leg current that gives gm, since gm per leg current moves with the current."""
+    gm = np.asarray(gm, dtype=float)
+    current = gm / gm_per_leg(1e-9, table)
+    for _ in range(rounds):
+        current = gm / gm_per_leg(current, table)
+    return current
+
+
 def ideal_leg_currents(stage_gm, gm_per_leg_current=GM_PER_LEG_CURRENT):
-    currents = {name: stage_gm[name] / gm_per_leg_current for name, _, _ in STAGES}
+    currents = {name: float(leg_current(stage_gm[name], gm_per_leg_current)) for name, _, _ in STAGES}
     for integrator, name in enumerate(CMFB_LEGS, start=1):
         total = sum(currents[stage] for stage, owner, _ in STAGES if owner == integrator)
         currents[name] = total / LOAD_RATIO
@@ -220,7 +241,8 @@ def _leg_matrix(integrator_gm, gains, scales, gm_per_leg_current):
         gm1 * ones, g2 * gm1 * ones, gm1 * ones,
         gm2 / scales, g1 * gm2 * ones, gm2 * ones,
         scales * g0 * gm3, scales * gm3,
-    ], axis=1) / gm_per_leg_current
+    ], axis=1)
+    stages = leg_current(stages, gm_per_leg_current)
     cmfb = np.stack([
         stages[:, 0:3].sum(axis=1), stages[:, 3:6].sum(axis=1), stages[:, 6:8].sum(axis=1),
     ], axis=1) / LOAD_RATIO
@@ -241,26 +263,36 @@ def cutoff_sensitivity(stage_gm, node_capacitance, step=1e-3):
     return np.array(sensitivity)
 
 
+def leg_tolerances(sensitivity):
+    """Each leg's ratio tolerance: LEG_TOLERANCE on the stage that moves the cutoff most,
+    wider in proportion on the others, and LEG_TOLERANCE on the CMFB legs."""
+    sensitivity = np.abs(np.asarray(sensitivity, dtype=float))
+    stages = LEG_TOLERANCE * np.maximum(1.0, sensitivity.max() / sensitivity)
+    return np.concatenate([stages, np.full(len(CMFB_LEGS), LEG_TOLERANCE)])
+
+
 def search_bank(integrator_gm, gains, sensitivity, gm_per_leg_current=GM_PER_LEG_CURRENT,
                 master_fingers=range(MIN_MASTER_FINGERS, MAX_MASTER_FINGERS + 1),
                 scale_range=V3_SCALE_RANGE, scale_step=V3_SCALE_STEP, objective="cutoff"):
     """Master finger count and V3 scale for the bank.
 
-    objective "leg_error" takes the smallest worst leg ratio error. objective "cutoff" takes,
-    among the sets with every leg within LEG_TOLERANCE, the one whose rounding moves the cutoff
-    least, because the cutoff moves by up to 2.4% for 1% on one leg and the errors add.
+    objective "leg_error" takes the smallest worst leg ratio error against each leg's
+    tolerance. objective "cutoff" takes, among the sets with every leg within its tolerance,
+    the one whose rounding moves the cutoff least, because the cutoff moves by up to 2.4% for
+    1% on one leg and the errors add.
     """
     if objective not in ("cutoff", "leg_error"):
         raise ValueError(f"unknown objective {objective!r}")
     count = int(round((scale_range[1] - scale_range[0]) / scale_step)) + 1
     scales = np.linspace(scale_range[0], scale_range[1], count)
     currents = _leg_matrix(integrator_gm, gains, scales, gm_per_leg_current)
+    tolerance = leg_tolerances(sensitivity)
     candidates = []
     for fingers in master_fingers:
         ideal = currents / MASTER_CURRENT * fingers
         rounded = np.maximum(1.0, np.round(ideal))
         errors = rounded / ideal - 1.0
-        worst = np.max(np.abs(errors), axis=1)
+        worst = np.max(np.abs(errors) / tolerance * LEG_TOLERANCE, axis=1)
         shift = np.abs(np.log1p(errors[:, :len(STAGES)]) @ sensitivity)
         for index in range(count):
             candidates.append((float(worst[index]), float(shift[index]), fingers, float(scales[index]),
@@ -274,11 +306,11 @@ def search_bank(integrator_gm, gains, sensitivity, gm_per_leg_current=GM_PER_LEG
         best = min(candidates, key=lambda candidate: candidate[0])
         return best[2], best[3]
 
-    # One set of counts is one circuit, so its scale is the one with the smallest leg error
+    # The scale stays the one at which the counts move the cutoff least. Taking the scale
+    # of the smallest leg error for the same counts instead put the rounded cutoff 1% off
+    # once gm per leg current followed the leg current.
     chosen = min(within, key=lambda candidate: candidate[1])
-    same = [candidate for candidate in within if candidate[2] == chosen[2] and candidate[4] == chosen[4]]
-    best = min(same, key=lambda candidate: candidate[0])
-    return best[2], best[3]
+    return chosen[2], chosen[3]
 
 
 # DESIGN
@@ -320,7 +352,8 @@ def design(f_c=CENTRE_HZ, node_capacitance=NODE_CAPACITANCE, gm_per_leg_current=
 
     # Realised cutoff, ideal and with rounded finger counts
     realised = response_cutoff_hz(lambda f: circuit_response(stage_gm, node_capacitance, f))
-    rounded_gm = {leg.name: leg.current * gm_per_leg_current for leg in legs if leg.name in stage_gm}
+    rounded_gm = {leg.name: leg.current * float(gm_per_leg(leg.current, gm_per_leg_current))
+                  for leg in legs if leg.name in stage_gm}
     rounded = response_cutoff_hz(lambda f: circuit_response(rounded_gm, node_capacitance, f))
 
     stage_current = sum(leg.current for leg in legs if leg.name in stage_gm)

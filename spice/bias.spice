@@ -128,8 +128,8 @@ Xturn_diode dac_out dac_out vdd vdd sg13_lv_pmos w=2u l=40u ng=2
 Xturn_mirror master_drain dac_out vdd vdd sg13_lv_pmos w=2u l=40u ng=2
 
 * MASTER
-Xmaster_cascode master_drain master_cascode_gate master_tap vss sg13_lv_nmos w=24.6u l=10u ng=82
-Xmaster master_tap gate_line master_rail vss sg13_lv_nmos w=24.6u l=40u ng=82  $ unit finger 0.3 x 40 um
+Xmaster_cascode master_drain master_cascode_gate master_tap vss sg13_lv_nmos w=28.8u l=10u ng=96
+Xmaster master_tap gate_line master_rail vss sg13_lv_nmos w=28.8u l=40u ng=96  $ unit finger 0.3 x 40 um
 Xmaster_cascode_feed master_cascode_gate dac_out vdd vdd sg13_lv_pmos w=1u l=80u
 Xmaster_cascode_bias master_cascode_gate master_cascode_gate master_rail vss sg13_lv_nmos w=0.15u l=800u
 Xmaster_compensation master_drain vdd cap_cmim w=51.6u l=51.6u  $ 4 pF to vdd, which the drain follows
@@ -146,28 +146,28 @@ Xmaster_rail_sink master_rail master_sink_gate vss vss sg13_lv_nmos w=0.6u l=200
 * LEGS
 * Finger counts and design currents at code 8 from the design script. Every leg has
 * one cascode finger a unit, so each bottom device works at the master's Vds.
-Xint1_stage1_cascode int1_stage1 master_cascode_gate int1_stage1_tap vss sg13_lv_nmos w=30u l=10u ng=100
-Xint1_stage1 int1_stage1_tap gate_line master_rail vss sg13_lv_nmos w=30u l=40u ng=100  $ 2.44 nA
-Xint1_stage2_cascode int1_stage2 master_cascode_gate int1_stage2_tap vss sg13_lv_nmos w=2.1u l=10u ng=7
-Xint1_stage2 int1_stage2_tap gate_line master_rail vss sg13_lv_nmos w=2.1u l=40u ng=7  $ 0.17 nA
-Xint1_stage3_cascode int1_stage3 master_cascode_gate int1_stage3_tap vss sg13_lv_nmos w=30u l=10u ng=100
-Xint1_stage3 int1_stage3_tap gate_line master_rail vss sg13_lv_nmos w=30u l=40u ng=100  $ 2.44 nA
-Xint2_stage1_cascode int2_stage1 master_cascode_gate int2_stage1_tap vss sg13_lv_nmos w=4.8u l=10u ng=16
-Xint2_stage1 int2_stage1_tap gate_line master_rail vss sg13_lv_nmos w=4.8u l=40u ng=16  $ 0.39 nA
-Xint2_stage2_cascode int2_stage2 master_cascode_gate int2_stage2_tap vss sg13_lv_nmos w=6.6u l=10u ng=22
-Xint2_stage2 int2_stage2_tap gate_line master_rail vss sg13_lv_nmos w=6.6u l=40u ng=22  $ 0.54 nA
-Xint2_stage3_cascode int2_stage3 master_cascode_gate int2_stage3_tap vss sg13_lv_nmos w=11.1u l=10u ng=37
-Xint2_stage3 int2_stage3_tap gate_line master_rail vss sg13_lv_nmos w=11.1u l=40u ng=37  $ 0.90 nA
-Xint3_stage1_cascode int3_stage1 master_cascode_gate int3_stage1_tap vss sg13_lv_nmos w=6.6u l=10u ng=22
-Xint3_stage1 int3_stage1_tap gate_line master_rail vss sg13_lv_nmos w=6.6u l=40u ng=22  $ 0.54 nA
-Xint3_stage2_cascode int3_stage2 master_cascode_gate int3_stage2_tap vss sg13_lv_nmos w=6.6u l=10u ng=22
-Xint3_stage2 int3_stage2_tap gate_line master_rail vss sg13_lv_nmos w=6.6u l=40u ng=22  $ 0.54 nA
-Xint1_cmfb_cascode int1_cmfb master_cascode_gate int1_cmfb_tap vss sg13_lv_nmos w=15.6u l=10u ng=52
-Xint1_cmfb int1_cmfb_tap gate_line master_rail vss sg13_lv_nmos w=15.6u l=40u ng=52  $ 1.27 nA
-Xint2_cmfb_cascode int2_cmfb master_cascode_gate int2_cmfb_tap vss sg13_lv_nmos w=5.7u l=10u ng=19
-Xint2_cmfb int2_cmfb_tap gate_line master_rail vss sg13_lv_nmos w=5.7u l=40u ng=19  $ 0.46 nA
-Xint3_cmfb_cascode int3_cmfb master_cascode_gate int3_cmfb_tap vss sg13_lv_nmos w=3.3u l=10u ng=11
-Xint3_cmfb int3_cmfb_tap gate_line master_rail vss sg13_lv_nmos w=3.3u l=40u ng=11  $ 0.27 nA
+Xint1_stage1_cascode int1_stage1 master_cascode_gate int1_stage1_tap vss sg13_lv_nmos w=41.4u l=10u ng=138
+Xint1_stage1 int1_stage1_tap gate_line master_rail vss sg13_lv_nmos w=41.4u l=40u ng=138  $ 2.88 nA
+Xint1_stage2_cascode int1_stage2 master_cascode_gate int1_stage2_tap vss sg13_lv_nmos w=2.7u l=10u ng=9
+Xint1_stage2 int1_stage2_tap gate_line master_rail vss sg13_lv_nmos w=2.7u l=40u ng=9  $ 0.19 nA
+Xint1_stage3_cascode int1_stage3 master_cascode_gate int1_stage3_tap vss sg13_lv_nmos w=41.4u l=10u ng=138
+Xint1_stage3 int1_stage3_tap gate_line master_rail vss sg13_lv_nmos w=41.4u l=40u ng=138  $ 2.88 nA
+Xint2_stage1_cascode int2_stage1 master_cascode_gate int2_stage1_tap vss sg13_lv_nmos w=6.6u l=10u ng=22
+Xint2_stage1 int2_stage1_tap gate_line master_rail vss sg13_lv_nmos w=6.6u l=40u ng=22  $ 0.46 nA
+Xint2_stage2_cascode int2_stage2 master_cascode_gate int2_stage2_tap vss sg13_lv_nmos w=8.4u l=10u ng=28
+Xint2_stage2 int2_stage2_tap gate_line master_rail vss sg13_lv_nmos w=8.4u l=40u ng=28  $ 0.58 nA
+Xint2_stage3_cascode int2_stage3 master_cascode_gate int2_stage3_tap vss sg13_lv_nmos w=14.1u l=10u ng=47
+Xint2_stage3 int2_stage3_tap gate_line master_rail vss sg13_lv_nmos w=14.1u l=40u ng=47  $ 0.98 nA
+Xint3_stage1_cascode int3_stage1 master_cascode_gate int3_stage1_tap vss sg13_lv_nmos w=7.2u l=10u ng=24
+Xint3_stage1 int3_stage1_tap gate_line master_rail vss sg13_lv_nmos w=7.2u l=40u ng=24  $ 0.50 nA
+Xint3_stage2_cascode int3_stage2 master_cascode_gate int3_stage2_tap vss sg13_lv_nmos w=7.2u l=10u ng=24
+Xint3_stage2 int3_stage2_tap gate_line master_rail vss sg13_lv_nmos w=7.2u l=40u ng=24  $ 0.50 nA
+Xint1_cmfb_cascode int1_cmfb master_cascode_gate int1_cmfb_tap vss sg13_lv_nmos w=21.3u l=10u ng=71
+Xint1_cmfb int1_cmfb_tap gate_line master_rail vss sg13_lv_nmos w=21.3u l=40u ng=71  $ 1.48 nA
+Xint2_cmfb_cascode int2_cmfb master_cascode_gate int2_cmfb_tap vss sg13_lv_nmos w=7.2u l=10u ng=24
+Xint2_cmfb int2_cmfb_tap gate_line master_rail vss sg13_lv_nmos w=7.2u l=40u ng=24  $ 0.50 nA
+Xint3_cmfb_cascode int3_cmfb master_cascode_gate int3_cmfb_tap vss sg13_lv_nmos w=3.6u l=10u ng=12
+Xint3_cmfb int3_cmfb_tap gate_line master_rail vss sg13_lv_nmos w=3.6u l=40u ng=12  $ 0.25 nA
 
 * WIRE LOADS
 * Lines that run along the bank get 50 fF, local nets 5 fF.

@@ -15,8 +15,12 @@ from icefall.design import (
     circuit_response,
     cfe_coefficients,
     cfe_response,
+    cutoff_sensitivity,
     design,
     fit_coefficients,
+    gm_per_leg,
+    leg_current,
+    leg_tolerances,
     iflf_parameters,
     iflf_response,
     response_cutoff_hz,
@@ -127,9 +131,33 @@ def test_bank_search_limits(typical):
     assert len(typical.legs) == 11
 
 
-def test_every_leg_within_residual_tolerance(typical):
-    for leg in typical.legs:
-        assert abs(leg.error) <= 0.013, leg.name
+def test_every_leg_within_its_tolerance(typical):
+    sensitivity = cutoff_sensitivity(stage_transconductance(typical.integrator_gm, typical.gains, 1.0),
+                                     typical.node_capacitance)
+    for leg, tolerance in zip(typical.legs, leg_tolerances(sensitivity)):
+        assert abs(leg.error) <= tolerance + 1e-12, leg.name
+
+
+def test_leg_tolerance_follows_the_cutoff_sensitivity():
+    # Stages moving the cutoff by 2, -1 and 0.5 per unit, then the CMFB legs
+    tolerances = leg_tolerances([2.0, -1.0, 0.5])
+    assert tolerances == pytest.approx([0.013, 0.026, 0.052, 0.013, 0.013, 0.013])
+
+
+def test_gm_per_leg_current_follows_the_table():
+    table = ((1e-10, 20.0), (1e-9, 10.0))
+    assert gm_per_leg(1e-10, table) == pytest.approx(20.0)
+    assert gm_per_leg(math.sqrt(1e-19), table) == pytest.approx(15.0)
+    assert gm_per_leg(1e-11, table) == pytest.approx(20.0)
+    assert gm_per_leg(1e-8, table) == pytest.approx(10.0)
+
+
+def test_leg_current_gives_its_gm():
+    table = ((1e-10, 20.0), (1e-9, 10.0))
+    for gm in (1e-9, 4e-9, 12e-9):
+        current = leg_current(gm, table)
+        assert current * gm_per_leg(current, table) == pytest.approx(gm, rel=1e-9)
+    assert leg_current(4e-9, 8.0) == pytest.approx(0.5e-9)
 
 
 def test_leg_errors_follow_from_finger_counts(typical):
@@ -164,9 +192,10 @@ def test_cutoff_objective_trades_leg_error_for_cutoff(typical):
 
 
 def test_gm_per_leg_current_scales_every_leg(typical):
-    doubled = design(gm_per_leg_current=2 * icefall_design.GM_PER_LEG_CURRENT,
-                     master_fingers=typical.master_fingers, v3_scale=typical.v3_scale)
-    for leg, other in zip(typical.legs, doubled.legs):
+    # With a flat gm per leg current, twice the figure asks half the current of every leg
+    flat = design(gm_per_leg_current=17.0, master_fingers=typical.master_fingers, v3_scale=typical.v3_scale)
+    doubled = design(gm_per_leg_current=34.0, master_fingers=typical.master_fingers, v3_scale=typical.v3_scale)
+    for leg, other in zip(flat.legs, doubled.legs):
         assert other.ideal_current == pytest.approx(leg.ideal_current / 2)
 
 
