@@ -161,7 +161,7 @@ RECORDS_CONFIG := crossings/icefall_step_records.toml
 RECORDS := build/records
 RECORD := $(PYTHON) -m icefall.records_doc
 
-.PHONY: thd_sweep code_sweep wide_response
+.PHONY: thd_sweep code_sweep wide_response trim_record
 
 # A missed row also ends signoff sim with exit status 1, so each run keeps its status
 # for the generator, which reads the figures of every run
@@ -198,3 +198,13 @@ wide_response: $(VENV)/ready $(GDS)
 	$(TOOLS) signoff sim $(RECORDS_CONFIG) model_wide --corner typical --at code=$$(cat $(RECORDS)/wide/code) -j 1 \
 	  --out $(RECORDS)/wide/model > $(RECORDS)/wide/model.log 2>&1; echo $$? > $(RECORDS)/wide/model.exit
 	$(RECORD) wide_response $(RECORDS)/wide
+
+# The trim bench on the transistors over 30 mismatch samples, with no plot. A missed row or
+# a failed die also ends signoff sim with exit status 1, and the generator reads each die's log.
+trim_record: $(VENV)/ready $(GDS)
+	rm -rf $(RECORDS)/trim
+	mkdir -p $(RECORDS)/trim
+	$(STAMP) > $(RECORDS)/trim/stamp
+	$(TOOLS) signoff sim $(CONFIG) trim --corner $(MAIN_CORNERS) --samples 30 -j $(JOBS) \
+	  --out $(RECORDS)/trim/runs > $(RECORDS)/trim/trim.log 2>&1; echo $$? > $(RECORDS)/trim/trim.exit
+	$(RECORD) trim_record $(RECORDS)/trim

@@ -2,6 +2,8 @@ import argparse
 import math
 import re
 import sys
+from collections import Counter
+from dataclasses import dataclass
 from pathlib import Path
 
 import matplotlib
@@ -13,21 +15,26 @@ import numpy as np  # noqa: E402
 from icefall import measure, post, records  # noqa: E402
 from icefall.figures import add  # noqa: E402
 from icefall.crossings import (  # noqa: E402
-    FIGURE, MAIN_CONFIG, CrossingsError, bullets, heading, number, paragraph, ran_sentence, read_exit,
-    read_rows, read_stamp, read_toml, sentence, shown, simple_table, status_of,
+    FIGURE, MAIN_CONFIG, CrossingsError, bullets, counted, heading, number, paragraph, ran_sentence,
+    read_exit, read_rows, read_stamp, read_toml, sentence, shown, simple_table, status_of,
 )
-from icefall.trim import TARGET_HZ  # noqa: E402
+from icefall.trim import TARGET_HZ, TRIM_TEMP, TRIM_VDD  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DOCUMENT = ROOT / "doc" / "records.rst"
 RECORDS_CONFIG = ROOT / "crossings" / "icefall_step_records.toml"
 CORNERS = ("typical", "slow_cold", "fast_hot")
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
-SECTIONS = ("thd_sweep", "code_sweep", "wide_response")
+SECTIONS = ("thd_sweep", "code_sweep", "wide_response", "trim_record")
 TITLES = {"thd_sweep": "THD against amplitude", "code_sweep": "Cutoff against code",
-          "wide_response": "Wide response"}
+          "wide_response": "Wide response", "trim_record": "Trim over mismatch"}
 PLOTS = {"thd_sweep": "thd_amplitude.png", "code_sweep": "cutoff_code.png", "wide_response": "response_wide.png"}
-TITLE = "Model records"
+TITLE = "Records"
+TRIM_SAMPLES = 30
+SETTLE_FIGURES = ("settle_outputs_mv", "settle_bias_mv", "settle_master_vgs_mv")
+END_CODES = (records.CODES[0], records.CODES[0] + 1, records.CODES[-1] - 1, records.CODES[-1])
+COMMAND_FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+DIE = re.compile(rf"^(?P<corner>{'|'.join(CORNERS)})(?:_sample_(?P<sample>[1-9][0-9]*))?$")
 LINE = re.compile(r"^(?P<bench>[a-z][a-z0-9_]*) (?P<where>[a-z][a-z0-9_]*(?: [a-z][a-z0-9_]*=\S+)*): (?P<rest>.*)$")
 
 
@@ -584,6 +591,169 @@ def plot_wide(freq, curves, design_cutoff, output):
     plt.close(figure_)
 
 
+# TRIM OVER MISMATCH
+
+@dataclass(frozen=True)
+class Die:
+    corner: str
+    sample: int
+    figures: dict
+    failure: str = ""
+
+    @property
+    def name(self):
+        return "nominal die" if self.sample == 0 else f"sample {self.sample}"
+
+    @property
+    def subject(self):
+        return "The nominal die" if self.sample == 0 else f"Sample {self.sample}"
+
+
+def read_command_log(path):
+    """Figures of one trim run, or none and the first line of a run that printed none."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordsError(f"{path}: file missing")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    matches = [COMMAND_FIGURE.match(line) for line in lines]
+    if not any(matches):
+        return {}, lines[0] if lines else "the run printed nothing"
+    figures = {}
+    for line, match in zip(lines, matches):
+        if match is None:
+            raise RecordsError(f"{path}: unparsed line {line!r} among the figures")
+        try:
+            add(figures, *match.groups())
+        except ValueError as error:
+            raise RecordsError(f"{path}: {match[1]}, {error}") from None
+    missing = [name for name in ("code", "fc_hz", *SETTLE_FIGURES) if name not in figures]
+    if missing:
+        raise RecordsError(f"{path}: no {', '.join(missing)}")
+    code = figures["code"]
+    if code != int(code) or int(code) not in records.CODES:
+        raise RecordsError(f"{path}: code {code:g} is not a whole number from {records.CODES[0]} "
+                           f"to {records.CODES[-1]}")
+    figures["code"] = int(code)
+    return figures, ""
+
+
+def read_dies(folder, samples=TRIM_SAMPLES):
+    """{corner: [the nominal die, then samples 1 to samples]} from the trim bench's run folders."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RecordsError(f"{folder}: folder missing")
+    found = {corner: {} for corner in CORNERS}
+    for path in folder.iterdir():
+        match = DIE.match(path.name)
+        if match is None or not path.is_dir():
+            raise RecordsError(f"{path}: not a trim run at {', '.join(CORNERS)}")
+        found[match["corner"]][int(match["sample"] or 0)] = path
+    dies = {}
+    for corner, paths in found.items():
+        wanted = range(samples + 1)
+        missing = [sample for sample in wanted if sample not in paths]
+        if missing:
+            named = ["the nominal die"] if 0 in missing else []
+            if any(missing):
+                named.append(f"samples {', '.join(str(sample) for sample in missing if sample)}")
+            raise RecordsError(f"trim at {corner}: {len(paths)} of {samples + 1} dies ran, no folder for "
+                               f"{' and '.join(named)}")
+        extra = sorted(sample for sample in paths if sample not in wanted)
+        if extra:
+            raise RecordsError(f"trim at {corner}: samples {', '.join(map(str, extra))} beyond the {samples} asked for")
+        dies[corner] = [Die(corner, sample, *read_command_log(paths[sample] / "command.log")) for sample in wanted]
+    return dies
+
+
+def trim_summary(dies):
+    """What the table shows of one corner's dies. On a tie the earlier die stands."""
+    gave = [die for die in dies if die.figures]
+    summary = {"run": len(dies), "failed": [die for die in dies if not die.figures], "gave": len(gave)}
+    if not gave:
+        return summary
+    codes = Counter(die.figures["code"] for die in gave)
+    summary |= {
+        "least": min(gave, key=lambda die: die.figures["fc_hz"]),
+        "greatest": max(gave, key=lambda die: die.figures["fc_hz"]),
+        "codes": dict(sorted(codes.items())),
+        "ends": sum(codes[code] for code in END_CODES) / len(gave),
+        "settle": {name: max(gave, key=lambda die: die.figures[name]) for name in SETTLE_FIGURES},
+        "fc_hz": [die.figures["fc_hz"] for die in gave],
+    }
+    return summary
+
+
+def window(entry):
+    if entry.min is None or entry.max is None:
+        return entry.limit()
+    return f"{entry.min:g} to {entry.max:g}" + (f" {entry.unit}" if entry.unit else "")
+
+
+def at_die(die, name, unit):
+    return f"{number(die.figures[name])} {unit} ({die.name})"
+
+
+def trim_section(folder, document_folder):
+    folder = Path(folder)
+    samples = TRIM_SAMPLES
+    _, _, status_errors = read_sim(folder, "trim")
+    dies = read_dies(folder / "runs" / "spec" / "trim", samples)
+    rows = read_rows()
+    cutoff_rows = [row(rows, "cutoff"), row(rows, "cutoff_spare")]
+    summaries = {corner: trim_summary(dies[corner]) for corner in CORNERS}
+
+    def cells(shown_by):
+        return [shown_by(summaries[corner]) if summaries[corner]["gave"] else "none" for corner in CORNERS]
+
+    table = [
+        ("Dies run", *(str(summaries[corner]["run"]) for corner in CORNERS)),
+        ("Dies whose run failed", *(str(len(summaries[corner]["failed"])) for corner in CORNERS)),
+        ("Least cutoff", *cells(lambda summary: at_die(summary["least"], "fc_hz", "Hz"))),
+        ("Greatest cutoff", *cells(lambda summary: at_die(summary["greatest"], "fc_hz", "Hz"))),
+    ]
+    for entry in cutoff_rows:
+        table.append((f"Dies outside {window(entry)} (row {entry.name})",
+                      *cells(lambda summary: str(sum(not entry.met(value) for value in summary["fc_hz"])))))
+    table += [
+        ("Codes used (code:dies)",
+         *cells(lambda summary: ", ".join(f"{code}:{count}" for code, count in summary["codes"].items()))),
+        (f"Dies at code {', '.join(map(str, END_CODES[:-1]))} or {END_CODES[-1]}",
+         *cells(lambda summary: f"{100 * summary['ends']:.1f}%")),
+    ]
+    for name in SETTLE_FIGURES:
+        table.append((f"Largest {name}", *cells(lambda summary: at_die(summary["settle"][name], name, "mV"))))
+
+    failed = [die for corner in CORNERS for die in summaries[corner]["failed"]]
+    errors = [f"trim at {die.corner}, {die.name}: {die.failure}" for die in failed]
+    # A failed die ends signoff sim with exit status 1 as a missed row does
+    other_errors = [] if failed else status_errors
+
+    body = heading(TITLES["trim_record"], "-") + paragraph(
+        f"We trim {samples} fixed-seed mismatch samples and the nominal die at each sign-off corner, "
+        f"with ``signoff sim {shown(MAIN_CONFIG)} trim --corner {','.join(CORNERS)} --samples {samples}``. "
+        "The runs take the integrator as extracted and the bias block as its schematic, so these "
+        "figures are the transistors', not the model's. Each die is trimmed on its own, as in "
+        f"production. The trim bench chooses the die's code at {TRIM_TEMP:g} C and {TRIM_VDD:g} V, "
+        "then runs the corner with that code held, and the cutoff is the -3 dB cutoff there. "
+        f"{stamp_paragraph(folder)}"
+    )
+    body += paragraph(
+        "The least and greatest cutoffs are over the dies that gave figures, and so is the share of "
+        "dies at the ends of the code range, which leave one code or none to spare on that side. Each "
+        "settle figure is the largest over the trim's runs of how far the start-up transient "
+        "stood from the DC operating point on which the AC run is taken. The trim fails a run "
+        "whose start-up stood beyond its bound, so such a die stands among the failed runs."
+    )
+    body += simple_table(("Figure", *CORNERS), table) + [""]
+    if failed:
+        body += paragraph(f"{counted(len(failed), 'run')} failed.")
+        body += bullets(f"{die.subject} at {die.corner} failed and said {die.failure!r}." for die in failed)
+    else:
+        body += paragraph("No run failed.")
+    body += errors_paragraph(other_errors)
+    return body, errors + other_errors
+
+
 # DOCUMENT
 
 def not_run(section):
@@ -591,13 +761,18 @@ def not_run(section):
 
 
 def split_document(text):
+    """The lines of each section. A section newer than the document stands as not run."""
     sections = {}
     for section in SECTIONS:
         begin, end = f".. BEGIN {section.upper()}", f".. END {section.upper()}"
+        if text.count(begin) == 0 and text.count(end) == 0:
+            continue
         if text.count(begin) != 1 or text.count(end) != 1:
             raise RecordsError(f"the document has no single {section} section")
         sections[section] = text.split(begin, 1)[1].split(end, 1)[0].strip("\n").splitlines()
-    return sections
+    if not sections:
+        raise RecordsError("the document has none of the records' sections")
+    return {name: sections[name] if name in sections else not_run(name) for name in SECTIONS}
 
 
 def write_document(path, section, lines):
@@ -611,13 +786,15 @@ def write_document(path, section, lines):
     targets = ", ".join(f"``make {name}``" for name in SECTIONS[:-1]) + f" and ``make {SECTIONS[-1]}``"
     text = heading(TITLE, "=") + paragraph(
         f"This note is generated by {targets} from icefall/records_doc.py, each target writing "
-        "its own section and its plot beside this note. It must not be edited by hand."
+        "its own section, and its plot where it has one, beside this note. It must not be edited by hand."
     ) + paragraph(
-        "The Verilog-A model of the filter core stands in for the transistors in records too long "
-        "for CI. Its parameters come from block simulations at the same corner, as in the model "
-        "bench, and the transistors' own figures stand beside the model's wherever a bench of the "
-        "same run gives them. Every figure is from the model unless it is marked as the "
-        "transistors'. Misses stand here as they came out."
+        "These records are too long for CI. In THD against amplitude, cutoff against code and the "
+        "wide response, the Verilog-A model of the filter core stands in for the transistors. Its "
+        "parameters come from block simulations at the same corner, as in the model bench, and the "
+        "transistors' own figures stand beside the model's wherever a bench of the same run gives "
+        "them. Every figure of those three records is from the model unless it is marked as the "
+        "transistors'. The trim over mismatch is the transistors' alone. Misses stand here as they "
+        "came out."
     )
     for name in SECTIONS:
         text += [f".. BEGIN {name.upper()}", "", *sections[name], "", f".. END {name.upper()}", ""]
@@ -626,7 +803,8 @@ def write_document(path, section, lines):
 
 # COMMAND
 
-SECTION_WRITERS = {"thd_sweep": thd_section, "code_sweep": code_section, "wide_response": wide_section}
+SECTION_WRITERS = {"thd_sweep": thd_section, "code_sweep": code_section, "wide_response": wide_section,
+                   "trim_record": trim_section}
 
 
 def main(argv=None):
