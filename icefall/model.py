@@ -7,7 +7,7 @@ from pathlib import Path
 
 from icefall import measure, post
 from icefall.figures import add
-from icefall.simulate import simulate, simulate_settled
+from icefall.simulate import simulate, simulate_settled, simulate_stepped
 from icefall.trim import corner_conditions, deck_body
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -212,7 +212,7 @@ def bank(run, header, code=None):
     body = deck_body("integrator.sp")
     if code is not None:
         body = at_code(body, code)
-    simulate(run, "icefall-step integrator output conductance and stage currents", header, body)
+    run = simulate_stepped(run, "icefall-step integrator output conductance and stage currents", header, body)
     figures = read_figures(run / "run.log")
     return leg_currents(figures, run / "run.log"), conductances(figures, run / "run.log")
 

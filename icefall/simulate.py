@@ -232,3 +232,30 @@ def simulate_settled(folder, title, header, body, quiet=(), bound_mv=SETTLE_BOUN
         raise post.PostError(f"{folder}: the start-up stood {worst:.3g} mV from the DC operating point "
                              f"after {SETTLE_STOP_S * 1e3:g} ms, over the bound of {bound_mv:g} mV")
     return figures
+
+
+def worst_settling(runs):
+    """Each settling figure's largest value over several runs."""
+    if not runs:
+        raise post.PostError("no run to take the settling figures from")
+    return {name: max(run[name] for run in runs) for name in runs[0]}
+
+
+def simulate_stepped(folder, title, header, body):
+    """A plain deck whose own transient operating point is run again at the next step
+    where ngspice stops on a too small timestep."""
+    folder = Path(folder)
+    start = f"optran 0 0 0 {SETTLE_STEPS[0]} "
+    if body.count(start) != 1:
+        raise post.PostError(f"the deck has no single '{start.strip()} ...' line")
+    for index, step in enumerate(SETTLE_STEPS):
+        run = folder if index == 0 else folder.with_name(f"{folder.name}_step{step}")
+        try:
+            simulate(run, title, header, body.replace(start, f"optran 0 0 0 {step} "))
+        except post.PostError:
+            log = run / "run.log"
+            if index + 1 < len(SETTLE_STEPS) and log.is_file() and re.search(
+                    r"timestep too small", log.read_text(), re.I):
+                continue
+            raise
+        return run

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from icefall import post
-from icefall.simulate import simulate_settled
+from icefall.simulate import simulate_settled, worst_settling
 
 # The code is chosen for 99.3 Hz at 27 C and 1.2 V, 0.7% under 100 Hz, because the
 # trimmed cutoff drifts by about -0.7%, 0 and +2.8 to 3.0% from there to slow_cold,
@@ -115,8 +115,7 @@ def main():
     print(f"fc_temperature_hz = {split['temperature']:.6g}")
     print(f"fc_supply_hz = {split['supply']:.6g}")
     print(f"fc_hz = {figures['fc_hz']:.6g}")
-    for name in settling[0]:
-        print(f"{name} = {max(run[name] for run in settling):.6g}")
+    post.print_figures(worst_settling(settling))
 
 
 if __name__ == "__main__":

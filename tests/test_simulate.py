@@ -12,9 +12,11 @@ from icefall.simulate import (
     settle,
     settle_deck,
     settle_figures,
+    simulate_stepped,
     split_control,
     watched_nodes,
     without_header_parameters,
+    worst_settling,
 )
 
 NAMES = ["time", "v(outp)", "v(outn)", "v(xdut.xopen.v2p)", "v(xdut.xopen.v2n)", "v(xdut.xopen.v3p)",
@@ -226,3 +228,53 @@ def test_start_up_failing_otherwise_is_not_run_again(tmp_path, monkeypatch):
     with pytest.raises(PostError, match="ngspice failed"):
         settle(tmp_path / "run", "title")
     assert not (tmp_path / "run" / "settle_step5u").exists()
+
+
+# WORST SETTLING
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_settling_takes_each_figure_largest_in_either_order(order):
+    runs = [{"settle_outputs_mv": 0.2, "settle_bias_mv": 3.0}, {"settle_outputs_mv": 1.5, "settle_bias_mv": 0.4}]
+    assert worst_settling(runs[::order]) == {"settle_outputs_mv": 1.5, "settle_bias_mv": 3.0}
+
+
+def test_worst_settling_needs_a_run():
+    with pytest.raises(PostError, match="no run"):
+        worst_settling([])
+
+
+# STEPPED PLAIN DECKS
+
+PLAIN_NGSPICE = """\
+import sys
+from pathlib import Path
+
+deck = Path(sys.argv[-1]).read_text()
+step = next(line.split()[4] for line in deck.splitlines() if line.startswith("optran"))
+if step in {failing!r}:
+    print("doAnalyses: TRAN:  Timestep too small; trouble with node gate_line")
+    sys.exit(1)
+print(f"ran at {{step}}")
+"""
+
+
+def plain_tools(tmp_path, failing):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!{sys.executable}\n" + PLAIN_NGSPICE.format(failing=set(failing)))
+    script.chmod(0o755)
+    return tools
+
+
+def test_plain_deck_runs_again_at_the_next_step(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{plain_tools(tmp_path, {'10u', '5u'})}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    run = simulate_stepped(tmp_path / "bank", "title", "* header", ".control\noptran 0 0 0 10u 20m 0\n.endc\n")
+    assert run.name == "bank_step20u"
+    assert "ran at 20u" in (run / "run.log").read_text()
+
+
+def test_plain_deck_without_its_start_fails(tmp_path):
+    with pytest.raises(PostError, match="no single"):
+        simulate_stepped(tmp_path / "bank", "title", "* header", ".control\nop\n.endc\n")
