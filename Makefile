@@ -155,8 +155,9 @@ datasheet_plots: $(VENV)/ready $(GDS)
 	$(PYTHON) -m icefall.plot noise build/plots doc/noise_corners.png
 
 # RECORDS
-# Long records on the Verilog-A model, outside CI. Each target writes its own section of
-# doc/records.rst and its plot in doc/, from runs kept under build/records.
+# Long records outside CI, on the Verilog-A model but for the trim over mismatch. Each
+# target writes its own section of doc/records.rst, and the model's their plots in doc/,
+# from runs kept under build/records.
 RECORDS_CONFIG := crossings/icefall_step_records.toml
 RECORDS := build/records
 RECORD := $(PYTHON) -m icefall.records_doc

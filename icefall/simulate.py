@@ -12,14 +12,14 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 # OPERATING POINT
 # The operating point comes from Newton's method, started from every node's voltage at
-# the end of a transient from zero. The transient is the start-up that ngspice's own
-# transient fallback would run, so the DC solution found is the state the filter was
-# starting into, and each run prints how far the transient's end stood from it.
-# The start-up's step is tried in this order. The gate line's start stops ngspice with
-# a too small timestep at one step and not at another on some dies (fast_hot sample 8
-# at 10 us in the whole run with the 633-finger bank), so a failed start-up is run again
-# at the next step before the run fails.
-SETTLE_STEPS = ("10u", "5u", "20u")
+# the end of a 25 ms start-up from zero, ngspice's own transient operating point. So the
+# DC solution found is the state the filter was starting into, and each run prints how
+# far the start-up's end stood from it.
+# The gate line's start stops ngspice with a too small timestep at one step and not at
+# another on some dies (fast_hot sample 8 at 10 us with the 633-finger bank), so a
+# start-up that stops so runs again at the next step before the run fails. A 20 us
+# step takes half the time of a 10 us one.
+SETTLE_STEPS = ("20u", "10u", "5u")
 SETTLE_STOP_S = 25e-3
 SETTLE_BOUND_MV = 5.0
 SETTLE_FOLDER = "settle"
@@ -186,21 +186,42 @@ def settle_figures(transient, settled):
     }
 
 
+def at_each_step(run_at, steps=SETTLE_STEPS):
+    """run_at(run_suffix, step) at the first step, and again at the next where ngspice stops
+    on a too small timestep. run_at raises PostError and leaves run.log in its folder."""
+    failures = []
+    for index, step in enumerate(steps):
+        suffix = "" if index == 0 else f"_step{step}"
+        try:
+            return run_at(suffix, step)
+        except StoppedOnTimestep as error:
+            failures.append(str(error))
+    raise post.PostError("the start-up failed at every step: " + "; ".join(failures))
+
+
+class StoppedOnTimestep(post.PostError):
+    pass
+
+
+def stopped_on_timestep(run, error):
+    """error again, marked where the run's log shows a too small timestep."""
+    log = Path(run) / "run.log"
+    if log.is_file() and re.search(r"timestep too small", log.read_text(), re.I):
+        return StoppedOnTimestep(str(error))
+    return error
+
+
 def settle(folder, circuit):
     """Every node's voltage at the end of the start-up, from the first step that runs through."""
-    failures = []
-    for index, step in enumerate(SETTLE_STEPS):
-        run = folder / (SETTLE_FOLDER if index == 0 else f"{SETTLE_FOLDER}_step{step}")
+    def run_at(suffix, step):
+        run = folder / f"{SETTLE_FOLDER}{suffix}"
         try:
             run_ngspice(run, settle_deck(circuit, step))
         except post.PostError as error:
-            log = run / "run.log"
-            if not log.is_file() or not re.search(r"timestep too small", log.read_text(), re.I):
-                raise
-            failures.append(str(error))
-            continue
+            raise stopped_on_timestep(run, error) from None
         return read_raw_end(run / SETTLE_RESULTS)
-    raise post.PostError("the start-up failed at every step: " + "; ".join(failures))
+
+    return at_each_step(run_at)
 
 
 def simulate_settled(folder, title, header, body, quiet=(), bound_mv=SETTLE_BOUND_MV):
@@ -243,19 +264,20 @@ def worst_settling(runs):
 
 def simulate_stepped(folder, title, header, body):
     """A plain deck whose own transient operating point is run again at the next step
-    where ngspice stops on a too small timestep."""
+    where ngspice stops on a too small timestep. Returns the folder of the run."""
     folder = Path(folder)
-    start = f"optran 0 0 0 {SETTLE_STEPS[0]} "
-    if body.count(start) != 1:
-        raise post.PostError(f"the deck has no single '{start.strip()} ...' line")
-    for index, step in enumerate(SETTLE_STEPS):
-        run = folder if index == 0 else folder.with_name(f"{folder.name}_step{step}")
+    starts = re.findall(r"^optran 0 0 0 (\S+) ", body, flags=re.M)
+    if len(starts) != 1:
+        raise post.PostError("the deck has no single 'optran 0 0 0 STEP ...' line")
+    own = starts[0]
+
+    def run_at(suffix, step):
+        run = folder.with_name(folder.name + suffix)
+        deck = body.replace(f"optran 0 0 0 {own} ", f"optran 0 0 0 {step} ")
         try:
-            simulate(run, title, header, body.replace(start, f"optran 0 0 0 {step} "))
-        except post.PostError:
-            log = run / "run.log"
-            if index + 1 < len(SETTLE_STEPS) and log.is_file() and re.search(
-                    r"timestep too small", log.read_text(), re.I):
-                continue
-            raise
+            simulate(run, title, header, deck)
+        except post.PostError as error:
+            raise stopped_on_timestep(run, error) from None
         return run
+
+    return at_each_step(run_at, (own, *(step for step in SETTLE_STEPS if step != own)))

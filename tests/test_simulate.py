@@ -177,8 +177,8 @@ def test_a_deck_parameter_line_that_sets_more_fails():
 
 
 def test_settle_deck_writes_the_end_of_a_25_ms_start_up():
-    lines = settle_deck("title\nvvdd vdd vss 1.2", "10u").splitlines()
-    assert lines.index("optran 0 0 0 10u 25m 0") < lines.index("op") < lines.index("write settle.raw")
+    lines = settle_deck("title\nvvdd vdd vss 1.2", "20u").splitlines()
+    assert lines.index("optran 0 0 0 20u 25m 0") < lines.index("op") < lines.index("write settle.raw")
 
 
 # START-UP STEPS
@@ -208,11 +208,11 @@ def fake_start_up(tmp_path, failing, timestep=True):
 
 
 def test_start_up_runs_again_at_the_next_step(tmp_path, monkeypatch):
-    tools = fake_start_up(tmp_path, {"10u"})
+    tools = fake_start_up(tmp_path, {"20u"})
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     voltages = settle(tmp_path / "run", "title")
     assert voltages["v(outp)"] == pytest.approx(0.1)
-    assert "ran at 5u" in (tmp_path / "run" / "settle_step5u" / "run.log").read_text()
+    assert "ran at 10u" in (tmp_path / "run" / "settle_step10u" / "run.log").read_text()
 
 
 def test_start_up_failing_at_every_step_fails(tmp_path, monkeypatch):
@@ -223,11 +223,11 @@ def test_start_up_failing_at_every_step_fails(tmp_path, monkeypatch):
 
 
 def test_start_up_failing_otherwise_is_not_run_again(tmp_path, monkeypatch):
-    tools = fake_start_up(tmp_path, {"10u"}, timestep=False)
+    tools = fake_start_up(tmp_path, {"20u"}, timestep=False)
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(PostError, match="ngspice failed"):
         settle(tmp_path / "run", "title")
-    assert not (tmp_path / "run" / "settle_step5u").exists()
+    assert not (tmp_path / "run" / "settle_step10u").exists()
 
 
 # WORST SETTLING
@@ -271,6 +271,7 @@ def test_plain_deck_runs_again_at_the_next_step(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{plain_tools(tmp_path, {'10u', '5u'})}{os.pathsep}{os.environ['PATH']}")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     run = simulate_stepped(tmp_path / "bank", "title", "* header", ".control\noptran 0 0 0 10u 20m 0\n.endc\n")
+    # The deck's own 10 us step first, then 20 us, then 5 us
     assert run.name == "bank_step20u"
     assert "ran at 20u" in (run / "run.log").read_text()
 
