@@ -4,7 +4,7 @@ icefall-step datasheet
 icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
 EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It runs from
 the chip's 1.2 V logic rail, is trimmed by a 4-bit code to a 100 Hz cutoff and falls
-at -27.9 to -29.5 dB/dec from 100 Hz to 1 kHz. It draws 53.4 nW at typical,
+at -27.4 to -29.0 dB/dec from 100 Hz to 1 kHz. It draws 58.0 nW at typical,
 including its CMFB loops and mirror bank but not the reference current.
 
 The filter is fully differential. Its three OTA-C integrators each hold their output
@@ -47,6 +47,13 @@ other holds the master's drain at the turnaround diode's level, so that the
 master takes exactly the DAC's current. With Iref lost, both rails rise and the
 bank turns off. Two small start-up devices, off at rest, feed the servos while the
 bias is dead and Iref lifts the pin.
+
+Each CMFB holds a start-up path for its integrator. After power-up the outputs stand
+at vss, since the capacitors' bottom plates sit there. While the output common mode
+lies well under vcm, the CMFB's sense branch lifts the gates of two NMOS followers,
+which charge both outputs from vdd. At rest the followers sit at a Vgs of about
+-0.5 V. From a 100 us supply ramp at code 0, every integrator's outputs settle within
+5 mV after at most 11.3 ms.
 
 Ports
 -----
@@ -229,14 +236,14 @@ Results
 -------
 
 The table is copied from spec/table.md of the last whole sign-off run, made on
-25 December 2026 on commit d16c3c5 with signoff 1.6c
-(``signoff run signoff/icefall_step.toml``). Its verdict was SIGNOFF PASS, with 22
-of 22 spec items met and the three planted faults caught. In every
-transistor row the three integrators ran as extracted by Magic from the drawn
-layout and the bias block, which is not drawn, as its schematic, so signoff labels
-the figures "on the schematic". The Netlist column says which netlist each figure
-comes from. Worst is the worst value over the three corners and, where a row draws
-mismatch samples, over its samples.
+25 December 2026 on commit 88c0ea0 with signoff 1.6c
+(``signoff run signoff/icefall_step.toml``). Its verdict was SIGNOFF OPEN, with 25
+of 26 spec items met, the one missed row on the pending list, and the three planted
+faults caught. In every transistor row the three integrators ran as extracted by
+Magic from the drawn layout and the bias block, which is not drawn, as its schematic,
+so signoff labels the figures "on the schematic". The Netlist column says which
+netlist each figure comes from. Worst is the worst value over the three corners and,
+where a row draws mismatch samples, over its samples.
 
 .. list-table::
    :header-rows: 1
@@ -251,187 +258,218 @@ mismatch samples, over its samples.
    * - cutoff
      - -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held
      - at least 95 Hz, at most 105 Hz
-     - 101.08 Hz
-     - typical
+     - 102.07 Hz
+     - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - cutoff_mismatch
      - -3 dB cutoff over mismatch, each sample with its own code chosen at 27 C and 1.2 V, then held
      - at least 95 Hz, at most 105 Hz
-     - 97.235 Hz
+     - 97.011 Hz
      - slow_cold sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - slope
      - least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed
      - at least -30.3 dB/dec, at most -24.3 dB/dec
-     - -29.479 dB/dec
+     - -29.023 dB/dec
      - slow_cold
      - met on the schematic
      - extracted integrators, bias schematic
    * - function_typical
      - -3 dB cutoff at the nominal code, untrimmed
      - at least 102 Hz, at most 114 Hz
-     - 108.45 Hz
+     - 106.66 Hz
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - passband
      - differential gain at 10 Hz, untrimmed
      - at least -1 dB, at most 1 dB
-     - -0.20175 dB
+     - -0.28986 dB
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - psrr
      - supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch
      - at least 40 dB
-     - 53.91 dB
-     - slow_cold sample 1
+     - 51.236 dB
+     - slow_cold sample 19
      - met on the schematic
      - extracted integrators, bias schematic
    * - psrr_stretch
      - stretch goal for the supply rejection
      - at least 55 dB
-     - 53.91 dB
-     - slow_cold sample 1
+     - 51.236 dB
+     - slow_cold sample 19
      - missed on the schematic (stretch)
      - extracted integrators, bias schematic
    * - thd
      - THD at 30 Hz and 60 mV peak differential
      - at most 2 %
-     - 0.42102 %
+     - 0.37352 %
      - fast_hot vin_peak=0.06
      - met on the schematic
      - extracted integrators, bias schematic
    * - thd_stretch
      - THD at 30 Hz and 100 mV peak differential
      - at most 2 %
-     - 4.1357 %
+     - 3.959 %
      - slow_cold vin_peak=0.1
      - missed on the schematic (stretch)
      - extracted integrators, bias schematic
    * - noise
      - input-referred noise from 0.5 to 100 Hz, from .noise
      - at most 100 uVrms
-     - 59.969 uVrms
+     - 60.275 uVrms
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - power
      - mean supply power from a transient, CMFB and mirror bank included, reference current excluded
      - at most 150 nW
-     - 53.437 nW
+     - 58.002 nW
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_range_low
      - cutoff at code 0 against the nominal code
      - at most -20 %
-     - -26.142 %
+     - -26.384 %
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_range_high
      - cutoff at code 15 against the nominal code
      - at least 20 %
-     - 23.167 %
+     - 23.676 %
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_step
      - largest cutoff step between neighbouring codes, as a share of the nominal cutoff
      - at most 4.5 %
-     - 3.472 %
+     - 3.6114 %
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - code_step_mismatch
      - largest cutoff step between neighbouring codes over mismatch
      - at most 4.5 %
-     - 3.8083 %
+     - 3.8515 %
      - typical sample 1
      - met on the schematic
      - extracted integrators, bias schematic
    * - cmfb_stability
      - worst phase margin of the three CMFB loops
      - at least 45 deg
-     - 72.738 deg
+     - 71.419 deg
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - startup
-     - time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values
+     - time from the end of a 100 us supply ramp, at code 0, until both sides of every integrator's output stay within 5 mV of their final values
      - at most 100 ms
-     - 10.695 ms
+     - 11.331 ms
      - slow_cold
      - met on the schematic
      - extracted integrators, bias schematic
    * - model
      - largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz
      - at most 1 dB
-     - 0.078645 dB
+     - 0.33395 dB
      - fast_hot
      - met on the schematic
      - Verilog-A model beside the extracted integrators and bias schematic
    * - cutoff_spare
      - -3 dB cutoff after the trim of row cutoff, with 1 Hz to spare on each side of the specification's window
      - at least 96 Hz, at most 104 Hz
-     - 101.08 Hz
-     - typical
+     - 102.07 Hz
+     - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - headroom
-     - smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own, from a transient at rest
+     - smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own and the start-up path's sense device, at the operating point at rest
      - at least 0 mV
-     - 2.7945 mV
-     - fast_hot
+     - 0.47902 mV
+     - slow_cold
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - headroom_supply_ends
+     - the headroom row at both ends of the supply, at each corner's process and temperature
+     - at least 0 mV
+     - -8.1825 mV
+     - fast_hot vdd=1.08
+     - missed on the schematic
+     - extracted integrators, bias schematic
+   * - cutoff_spread
+     - spread of the untrimmed cutoff at the nominal code over mismatch, sigma over mean
+     - at most 0.05
+     - 0.048299
+     - slow_cold, sigma/mean of 10 samples
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - settled_outputs
+     - largest distance of either side of any integrator output, 25 ms into the start-up from zero, from the DC operating point on which every run of the trim is taken
+     - at most 5 mV
+     - 0.11799 mV
+     - slow_cold sample 5
+     - met on the schematic
+     - extracted integrators, bias schematic
+   * - settled_bias
+     - largest distance of the bias gate line and rails, 25 ms into the start-up from zero, from the DC operating point on which every run of the trim is taken
+     - at most 5 mV
+     - 0.36389 mV
+     - slow_cold sample 10
      - met on the schematic
      - extracted integrators, bias schematic
    * - psrr_goal
      - supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch
      - at least 46 dB
-     - 53.91 dB
-     - slow_cold sample 1
+     - 51.236 dB
+     - slow_cold sample 19
      - met on the schematic
      - extracted integrators, bias schematic
    * - servo_stability
      - worst phase margin of the two bias rail servo loops at codes 0, 8 and 15
      - at least 45 deg
-     - 53.425 deg
+     - 53.458 deg
      - typical
      - met on the schematic
      - extracted integrators, bias schematic
    * - iref_loss
      - supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code
      - at most 33.3 %
-     - 19.65 %
+     - 20.239 %
      - fast_hot
      - met on the schematic
      - extracted integrators, bias schematic
    * - model_cutoff
      - -3 dB cutoff of the Verilog-A model at the nominal code, untrimmed, with its parameters from block benches
      - at least 102 Hz, at most 114 Hz
-     - 108.98 Hz
+     - 108.83 Hz
      - typical
      - met on the schematic
      - Verilog-A model beside the extracted integrators and bias schematic
 
-The pins figures, the plots and the model records below were made on the commits
-that they name, before the DAC and reference units grew to 0.6 x 120 um. That
-change moved the typical untrimmed cutoff by 0.01 Hz in the whole run.
+The pins figures, the 100-sample supply rejection and the model records below were
+made on the commits that they name, before the start-up path, the larger gm_cell
+devices and the new bank, and are not rerun. The trim over 30 mismatch samples a
+corner is in the records note (Trim over mismatch).
 
 Not built yet
 -------------
 
-No row is open. signoff/pending lists what the specification's later work still
-needs, and no release is cut while it does.
+signoff/pending lists one row out of reach and what the specification's later work
+still needs, and no release is cut while it does.
 
 .. list-table::
    :header-rows: 1
 
    * - Item
      - State
+   * - headroom_supply_ends
+     - Out of reach after three recorded attempts. The pair of INT1's second stage reads -8.2 mV under 4 UT + 50 mV at ff, 70 C and 1.08 V, with about 4 UT of Vsd.
    * - bias_layout
      - The bias block is not drawn, so every figure reads on the schematic.
    * - order_select
@@ -454,9 +492,9 @@ The trim bench at each corner, with the code that its search at 27 C and 1.2 V
 chose, on the extracted integrators and the bias schematic. The grey band is the
 95 to 105 Hz window of row cutoff. ``make datasheet_plots`` writes the plot from its
 own run of the trim and noise benches (``signoff sim signoff/icefall_step.toml trim
-noise``), made on 25 December 2026 at 14:46 UTC on commit 668f103 with signoff 1.6c,
+noise``), made on 25 December 2026 at 20:22 UTC on commit 88c0ea0 with signoff 1.6c,
 with only documents changed in the tree. That run chose the same codes and gave the
-same cutoffs as the last whole run (101.1, 99.6 and 100.7 Hz).
+same cutoffs as the last whole run (99.2, 99.9 and 102.1 Hz).
 
 Input noise density
 ~~~~~~~~~~~~~~~~~~~
@@ -475,11 +513,13 @@ Integrator layout
 .. image:: integrator_layout.png
    :width: 480
 
-One integrator (three gm_cell input stages, the CMFB and two 20 pF MIM arrays),
-drawn by layout/integrator.py from the kit's PCells. The same cell serves all three
-integrators. ``make layout_png`` draws the picture from the GDS. Its configuration
-(``signoff run signoff/integrator.toml``) passed DRC, LVS and extraction with the
-verdict SIGNOFF PASS.
+One integrator (three gm_cell input stages with 1 x 56 um pair units, the CMFB with
+its start-up path, and two 20 pF MIM arrays), drawn by layout/integrator.py from the
+kit's PCells. The same cell serves all three integrators. It measures 275.2 x
+248.1 um, 68,265 um2, so the three integrators take 0.205 mm2. ``make layout_png``
+draws the picture from the GDS. Its configuration (``signoff run
+signoff/integrator.toml``) passed DRC, LVS and extraction with the verdict SIGNOFF
+PASS, with a CMFB phase margin of 70.3 to 74.3 deg on the extracted cell.
 
 THD against amplitude
 ~~~~~~~~~~~~~~~~~~~~~
@@ -542,17 +582,17 @@ code 8, and compares the model's magnitude with the transistors' from 10 Hz to
      - Model cutoff
      - Transistor cutoff
    * - typical
-     - 0.033 dB
-     - 108.98 Hz
-     - 108.46 Hz
+     - 0.131 dB
+     - 108.83 Hz
+     - 106.66 Hz
    * - slow_cold
-     - 0.018 dB
-     - 99.80 Hz
-     - 99.57 Hz
+     - 0.055 dB
+     - 100.70 Hz
+     - 99.94 Hz
    * - fast_hot
-     - 0.079 dB
-     - 121.70 Hz
-     - 120.62 Hz
+     - 0.334 dB
+     - 119.35 Hz
+     - 113.42 Hz
 
 The parameters below are copied from model_parameters.spice of each corner's model
 bench in that run. Every tail current comes from the bias bank at code 8 in the
@@ -570,118 +610,118 @@ integrator bench at 1 Hz.
      - fast_hot
    * - INT1 stage 1 tail
      - nA
-     - 2.366
-     - 2.169
-     - 2.667
+     - 2.755
+     - 2.544
+     - 3.052
    * - INT1 stage 2 tail
      - nA
-     - 0.164
-     - 0.152
-     - 0.197
+     - 0.178
+     - 0.166
+     - 0.210
    * - INT1 stage 3 tail
      - nA
-     - 2.366
-     - 2.169
-     - 2.667
+     - 2.755
+     - 2.544
+     - 3.052
    * - INT2 stage 1 tail
      - nA
-     - 0.377
-     - 0.347
-     - 0.435
+     - 0.437
+     - 0.405
+     - 0.494
    * - INT2 stage 2 tail
      - nA
-     - 0.519
-     - 0.477
-     - 0.594
+     - 0.556
+     - 0.516
+     - 0.625
    * - INT2 stage 3 tail
      - nA
-     - 0.874
-     - 0.803
-     - 0.993
+     - 0.935
+     - 0.866
+     - 1.042
    * - INT3 stage 1 tail
      - nA
-     - 0.519
-     - 0.477
-     - 0.594
+     - 0.476
+     - 0.442
+     - 0.538
    * - INT3 stage 2 tail
      - nA
-     - 0.519
-     - 0.477
-     - 0.594
+     - 0.476
+     - 0.442
+     - 0.538
    * - INT1 stage 1 slope factor n
      - 
-     - 1.226
-     - 1.231
-     - 1.224
+     - 1.306
+     - 1.313
+     - 1.300
    * - INT1 stage 2 slope factor n
-     - 
-     - 1.168
-     - 1.175
-     - 1.211
-   * - INT1 stage 3 slope factor n
-     - 
-     - 1.226
-     - 1.231
-     - 1.224
-   * - INT2 stage 1 slope factor n
      - 
      - 1.173
      - 1.181
-     - 1.189
+     - 1.213
+   * - INT1 stage 3 slope factor n
+     - 
+     - 1.306
+     - 1.313
+     - 1.300
+   * - INT2 stage 1 slope factor n
+     - 
+     - 1.187
+     - 1.195
+     - 1.201
    * - INT2 stage 2 slope factor n
      - 
-     - 1.177
-     - 1.185
-     - 1.187
+     - 1.194
+     - 1.202
+     - 1.203
    * - INT2 stage 3 slope factor n
      - 
-     - 1.187
-     - 1.194
-     - 1.190
+     - 1.215
+     - 1.223
+     - 1.217
    * - INT3 stage 1 slope factor n
      - 
-     - 1.177
-     - 1.185
-     - 1.187
+     - 1.190
+     - 1.197
+     - 1.201
    * - INT3 stage 2 slope factor n
      - 
-     - 1.177
-     - 1.185
-     - 1.187
+     - 1.190
+     - 1.197
+     - 1.201
    * - Node 1 capacitance a side
      - pF
-     - 21.47
-     - 23.48
-     - 19.47
+     - 22.73
+     - 24.75
+     - 20.72
    * - Node 2 capacitance a side
      - pF
-     - 20.71
-     - 22.71
-     - 18.71
+     - 21.23
+     - 23.24
+     - 19.23
    * - Node 3 capacitance a side
      - pF
-     - 20.66
-     - 22.67
-     - 18.66
+     - 21.05
+     - 23.06
+     - 19.04
    * - Node 1 output conductance a side
      - nS
-     - 0.264
-     - 0.246
-     - 0.351
+     - 0.296
+     - 0.278
+     - 0.378
    * - Node 2 output conductance a side
      - nS
-     - 0.111
-     - 0.101
-     - 0.180
+     - 0.118
+     - 0.109
+     - 0.184
    * - Node 3 output conductance a side
      - nS
-     - 0.069
-     - 0.060
-     - 0.139
+     - 0.064
+     - 0.057
+     - 0.129
 
 In the same run the faults check applied tests/faults/short_int3_leg.patch, a
 shortened INT3 bank leg, and the model's untrimmed cutoff at typical fell to
-84.97 Hz, outside the 102 to 114 Hz of our own row model_cutoff, so the model
+86.01 Hz, outside the 102 to 114 Hz of our own row model_cutoff, so the model
 follows a fault in the circuit.
 
 Using the filter
@@ -698,7 +738,9 @@ is a complete plain ngspice deck at typical, and ``make example`` runs it and pr
 the cutoff. Two lines of that deck matter in every simulation of the filter. The
 ``.nodeset`` hint on the integrator outputs and the ``optran`` line keep the
 operating point off a dead state of the CMFB loops, which ngspice finds at
-slow_cold without them. symbol/icefall_step.sym is the xschem symbol, with the
+slow_cold without them. The project's benches go further: they solve the operating
+point by Newton's method from the end of a 25 ms start-up and check that the
+start-up came within 5 mV of it. symbol/icefall_step.sym is the xschem symbol, with the
 subcircuit's pins in the same order.
 
 Choosing the code

@@ -457,6 +457,163 @@ mismatch times the square root of 15, over 30 units.
   gave 3.81% over the ten samples, and it moved every other row by little (cutoff
   over mismatch 97.2 to 102.5 Hz, servo phase margin 53.4 deg at worst).
 
+INT3 slewed into the benches' operating point
+---------------------------------------------
+
+Every AC bench took its operating point from the end of a 20 ms transient from zero.
+After power-up each integrator's outputs stand at vss, and the CMFB could only turn
+its NMOS loads off, so the outputs rose on the stage tails alone. In a scratch start-up
+at code 0 at fast_hot, INT3's outputs stood at 0.23 V at 10 ms and 0.42 V at 20 ms
+and settled within 5 mV only after 29 ms, on the nominal die (extracted integrator).
+
+- Cause. INT3 has two biased stages of about 0.5 nA legs, and at fast_hot its loads
+  still sink a large share of that with the control line at 10 mV, so the outputs
+  climb at about 20 V/s.
+- Fix. A start-up path in the CMFB (spice/cmfb.spice). The sense branch of the
+  difference-difference pair now sinks into a device on the control diode's gate
+  instead of a diode. At rest that device is in triode and the sense node sits within
+  about 60 mV of vss. While the output common mode is well under vcm the control
+  current falls away, the sense node rises towards the CMFB tails and two NMOS
+  followers from vdd charge both outputs. In the startup bench at code 0 every
+  integrator output now settles within 5 mV by 11.3 ms at slow_cold in the whole run
+  (README, Results), where INT3 alone needed 26 ms before (scratch start-up,
+  schematic).
+- Failures met on the way. Without a capacitor on the sense node, half the start-up
+  runs stopped ngspice with a too small timestep at the gate line (a 96 fF MIM mends
+  it). The first sense device, 0.15 x 50 um, took only 1.6 times the control current
+  at slow_cold in the kit's model, so mismatch turned the path on at rest at about
+  3 sigma (design review, G3). Four copies of the control diode gave an exact ratio
+  of four but drew 0.36 nA of gate current from the control node at fast_hot, which
+  lifted INT1's output common mode by 17 mV. The sense device is now 0.3 x 50 um.
+  Over 30 samples at code 0 (scratch, schematic) its margin to turning on is at least
+  6.9 sigma at slow_cold and 5.3 sigma at fast_hot, where INT3's control diode sits at
+  about 40 mV.
+
+Gate current of the CMFB loads
+------------------------------
+
+At fast_hot a 4 x 0.15 x 200 um NMOS at the control line's 0.135 V draws 0.16 nA of
+gate current with its drain at the output and 0.36 nA with its drain near vss
+(scratch operating points). INT3's CMFB leg carries only 0.3 nA, so the loads' own
+gate current takes part of the control current, the control diode runs at 30 to
+45 mV and INT3's output common mode sits about 35 mV under vcm at fast_hot. This
+was there before the start-up path and is not mended. The headroom bench reports the
+CMFB diodes apart, at -124 mV at fast_hot.
+
+Operating points from DC analysis
+---------------------------------
+
+Newton's method failed on the whole filter at slow_cold from ngspice's own start,
+which is why the benches used the transient fallback. Started from every node's
+voltage at the end of a 20 ms transient from zero, Newton's method converges at all
+three corners in under a second (scratch runs, nominal die). A hint on the 38 main
+nodes alone was not enough at slow_cold.
+
+- Fix. Every AC bench is now a command bench (icefall/bench.py) or runs its decks
+  through the same helper (trim, model, headroom). The helper runs the start-up
+  transient, puts a nodeset on every node, and runs the deck with Newton's method
+  alone. A run fails where ngspice falls back to a transient, and where the start-up
+  stood more than 5 mV from the DC solution on either side of any integrator output,
+  the gate line or the two rails, the startup row's own tolerance. Each run prints
+  the three distances.
+- The bound catches E1. Without the start-up path the nominal die's trim at fast_hot
+  stood 31.3 mV (first-cut gm_cell) and 24.7 mV (wider mirror) from the DC solution
+  on INT3's outputs at 20 ms, and failed (scratch trim runs, schematic).
+- The start-up transient is 25 ms. With the bank of 633 fingers the gate line at
+  slow_cold and code 0 stood 5.7 mV from the DC solution at 20 ms and 0.9 mV at
+  25 ms, approaching with a time constant of about 2.7 ms (scratch run).
+- The transient benches (thd, power, iref_loss) keep their 20 ms transient start.
+  In the copy of the doublet fault, Newton's method, gmin stepping and source
+  stepping all failed at typical from the settled start-up, so the THD row gave no
+  figure and the fault was not caught. Their measurements start 10 to 133 ms after
+  that point.
+- The tune bench starts each code up on its own. From the nominal code's point,
+  Newton's method needed gmin stepping at 14 of the 16 codes at slow_cold and failed
+  at one of them (scratch rerun of the whole run's tune deck).
+- On one die (fast_hot sample 8, with the new bank) ngspice's start-up stopped with a
+  too small timestep in its first nanoseconds at a 10 us step, with a plain
+  transient and with ngspice's own transient start alike, and ran through at 5 and at
+  20 us. The start-up now runs at 20 us, which takes half the time of 10 us, and one
+  that stops so runs again at 10 us and then at 5 us before the run fails. The model's
+  bank bench, a plain deck with its own 10 us transient start, tries 20 and 5 us after
+  it. The run folder of such a start-up says which step ran.
+- The integrator block bench keeps its 20 ms transient start. Its integrators have no
+  feedback around them, and Newton's method did not converge on it at typical.
+
+Spread of the untrimmed cutoff over mismatch
+--------------------------------------------
+
+The design review's case E2 put the untrimmed cutoff's spread at 7 to 10% of its
+mean. We took the response at slow_cold over fixed-seed samples with one group of
+devices resized at a time, in scratch copies of the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Samples
+     - Sigma over mean
+   * - None (0.3 x 100 um mirror, 1 x 28 um pair unit)
+     - 1 to 10
+     - 10.1%
+   * - Bank legs and master at four times the area (0.6 x 80 um unit)
+     - 1 to 10
+     - 10.2%
+   * - gm_cell mirror at 0.6 x 200 um
+     - 1 to 10
+     - 6.0%
+   * - gm_cell mirror at 1.2 x 100 um
+     - 0 to 10
+     - 4.8%
+   * - gm_cell mirror at 4.8 x 100 um
+     - 0 to 10
+     - 4.2%
+   * - 1.2 x 100 um mirror and pairs at 2 x 56 um
+     - 0 to 10
+     - 3.7%
+
+- The mirror dominated and the bank legs did not. After the mirror, the doublet
+  pairs' offsets set most of what is left, since each pair's offset moves its stage's
+  gm.
+- The 0.6 x 200 um mirror lost 8 to 15% of the tail current against the diode in the
+  gm_cell bench, from 0.18 to 2.6 nA, and moved the typical cutoff by -9%, so the
+  mirror grew in width instead.
+
+Recorded attempts at the spread row follow below.
+
+Drift at fast_hot with the wider mirror
+---------------------------------------
+
+With the 1.2 x 100 um mirror and the old bank, the trimmed cutoff at fast_hot drifted
++3.85% from its trim point, against +3.1% with the 0.3 x 100 um mirror (scratch trims,
+schematic), and the whole run on that design gave 101.9 to 104.0 Hz at fast_hot over
+ten samples. The gm_cell bench showed no difference in gm per leg current over
+temperature between the two mirrors, so the cause was not found. With the 56 um pair
+unit and the new bank the drift at fast_hot fell to +2.3%.
+
+gm per leg current follows the leg current
+------------------------------------------
+
+The design script took one gm per leg current, 17.745 S/A. The gm_cell bench with the
+56 um pairs gives 17.55, 17.02 and 16.05 S/A at 0.18, 1 and 2.6 nA at typical, as the
+larger stages leave weak inversion. With the old bank the 56 um pairs steepened the
+slope at slow_cold to -30.14 dB/dec (scratch, schematic), since INT1's stages run at
+2.4 nA and fell behind.
+
+- Fix. The script interpolates gm per leg current in log current through the bench's
+  three points and solves each leg's current for its gm. The node capacitances are
+  the capacitance bench's on the extracted integrator (23.71, 21.21 and 21.05 pF).
+- The bank search then found no set with every leg within 1.3% whose rounding kept
+  the cutoff within 0.5%. The best moved it by 1%. Each leg's tolerance is now 1.3%
+  on the stage that moves the cutoff most and wider in proportion to the sensitivity
+  on the others, the rule that the plan takes for the order select (case M3), with
+  1.3% kept on the CMFB legs. A V3 scale of 3.43 came out first and raised the THD at
+  60 mV from 0.43 to 0.78% at slow_cold (scratch run), so the scale stays within 2.0
+  to 2.5.
+- The bank is 96 master fingers and 633 in all, at a V3 scale of 2.053. The scratch
+  run of the extracted filter gave 106.6 Hz untrimmed at typical and -29.02 dB/dec at
+  slow_cold.
+
 Recorded attempts at missed rows
 ================================
 
@@ -854,3 +1011,111 @@ The other rows, from their benches on the drawn design:
      - 3.53%
 
 The startup bench gave 12.4 ms at slow_cold and the power bench 45.6 nW at typical.
+
+Spread of the untrimmed cutoff
+------------------------------
+
+The own row cutoff_spread asks for a sigma over mean of at most 5% of the untrimmed
+cutoff at code 8 over 10 samples at every corner. It must hold over 30 samples at its
+worst corner, slow_cold, too.
+
+1. The 1.2 x 100 um gm_cell mirror. The whole run gave 3.7 to 4.6% over ten samples,
+   met, but 5.48% over 30 samples at slow_cold (``signoff sim ... response --corner
+   slow_cold --samples 30``). Missed.
+2. A 2.4 x 100 um mirror, eight times the first area. 5.04% over samples 0 to 30 at
+   slow_cold (scratch copy of the extracted netlist). Missed.
+3. The 1.2 x 100 um mirror and a doublet unit of 1 x 56 um, twice the pair area and
+   half the W/L. 4.25% over samples 0 to 30 at slow_cold (scratch), with the typical
+   cutoff moved by -0.3% only. Landed, with the bank designed again (gm per leg
+   current follows the leg current). The figures of the landed design are in the
+   README's results.
+
+Headroom at both ends of the supply
+-----------------------------------
+
+The own row headroom_supply_ends runs the headroom bench at 1.08 and 1.32 V at each
+corner. At ff, 70 C and 1.08 V the pair of INT1's second stage, the 0.17 nA stage,
+runs at Vsd = Vsg under the bar of 168 mV. Its well sits on vdd, so the body effect,
+and with it the Vsg, shrinks at the low supply. The cell is shared by every stage, and
+a larger Vsg in every stage takes the same from the stage tails at slow_cold.
+
+1. A second-stage gm_cell with a 1 x 42 um unit, in scratch copies (schematic):
+   -20.3 mV at that crossing, against -32.4 mV for the 1 x 28 um unit. It moved the
+   typical cutoff by -2.6%, because the bank is designed for one cell.
+2. A second-stage unit of 0.5 x 28 um: -19.1 mV, typical cutoff -2.8%.
+3. A second-stage unit of 1 x 56 um: -11.7 mV, typical cutoff -5.6%.
+4. The 1 x 56 um unit in every stage, landed for the spread: -11.1 mV at that crossing
+   (schematic), while the INT1 stage 3 tails at slow_cold and 1.08 V keep 5.5 mV.
+
+The row stays missed and is given out_of_reach with these records. A longer unit in
+every stage would take the tails at slow_cold under their bar, and a cell for the
+second stage alone needs the bank designed for two cells. The pair still has about
+4 UT of Vsd there, so it stays saturated, and the trimmed cutoff holds at that
+crossing (crossings record).
+
+Margins that fell with the start-up path, the larger gm_cell devices and the new bank
+------------------------------------------------------------------------------------
+
+Figures of the whole run on commit 88c0ea0 (README, Results) against the whole run
+on commit d16c3c5 before it.
+
+- Power, 58.0 nW at typical against 53.4 nW. The start-up path draws nothing at rest.
+  The new bank carries 11.2 nA at code 8 against 10.0 nA and the stage tails 17.9 nA
+  against 15.9 nA (design script), because each node's capacitance is now the
+  extracted one and the larger stages take more current for their gm. The plan's
+  budget is 60 nW.
+- Trimmed cutoff, 99.2 to 102.1 Hz against 99.6 to 101.1 Hz, and over mismatch 97.0 to
+  103.0 Hz against 97.2 to 102.5 Hz. The drift from the trim point at fast_hot is
+  +2.3%, where the wider mirror alone had raised it to +3.4%, and the code chosen at
+  fast_hot rose from 3 to 5. The high end of the range moved 0.5 Hz nearer the limit.
+- Supply rejection, 51.2 dB at slow_cold sample 19 against 53.9 dB at sample 1. The
+  56 um pairs sit at about 18 mV more Vsg at slow_cold (headroom bench, scratch
+  schematic runs), which the stage tails lose
+  in Vsd, and the tails' output conductance was the path of the ripple before (Supply
+  ripple through the INT1 tails at slow_cold). This path was not traced in the new
+  design. The 100-sample record of the old design had its worst at 51.3 dB.
+- Passband, -0.29 dB against -0.20 dB at fast_hot, and noise, 60.3 uVrms against
+  60.0 uVrms at fast_hot. Both remain far inside their limits.
+- Code step, 3.61% against 3.47%, and 3.85% against 3.81% over mismatch. The new bank
+  has other finger counts, so every device's mismatch draw moved.
+- Model, 0.33 dB against 0.08 dB at fast_hot. The model's one slope factor a stage
+  fits the 56 um pairs less well nearer moderate inversion, and its cutoff stands 2 to
+  5% above the transistors'.
+- Headroom, 0.5 mV at slow_cold on an INT1 stage tail against 2.8 mV at fast_hot,
+  since the longer pair unit raised the tail node.
+
+Slope and THD gained: -29.02 dB/dec against -29.48 dB/dec at slow_cold, and 0.37%
+against 0.42% at 60 mV.
+
+Rows over mismatch beyond ten samples
+-------------------------------------
+
+Each row over mismatch that this design moved ran once over 30 fixed-seed samples at
+its worst corner, on the design of the whole run on commit 59acc52, whose start-up
+ran at a 10 us step and which gave the same figures as commit 88c0ea0 within
+0.03 Hz and 0.03 points. Every run's
+operating point was a DC solution that its start-up reached within the 5 mV bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Run
+     - Worst over 30 samples
+   * - cutoff_spread
+     - ``signoff sim signoff/icefall_step.toml response psrr --corner slow_cold --samples 30``
+     - 4.75% sigma over mean (limit 5%)
+   * - psrr, psrr_goal
+     - the same run
+     - 51.24 dB at sample 19, the whole run's worst (limits 40 and 46 dB)
+   * - code_step_mismatch
+     - ``signoff sim signoff/icefall_step.toml tune --corner typical --samples 30``
+     - 3.92% at sample 28 (limit 4.5%)
+   * - cutoff_mismatch, settled_outputs, settled_bias
+     - ``make trim_record``, every corner (records note)
+     - 96.47 to 104.36 Hz, with 0.64 Hz to spare at fast_hot sample 29. Start-ups within 0.14 mV on the outputs and 0.43 mV on the bias.
+
+All are met. The cutoff's spread and the trimmed cutoff at fast_hot hold with little to
+spare. The spread's next group of devices is the pairs once more (design log, Spread of
+the untrimmed cutoff over mismatch), and the fast_hot high end moves with the drift of
++2.3% from the trim point.

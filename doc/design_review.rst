@@ -276,7 +276,7 @@ select and the forms). Status names the whole sign-off run of the rail-servo des
      - medium
      - A bias that DC analysis solves, or a statement in each AC bench of how it knows that its point has settled.
      - the whole run's notes, startup
-     - Partly. The bias has no dead state with Iref present, and Newton's method solves the whole filter at typical and fast_hot, but not at slow_cold. The AC benches keep their 20 ms transient and state that a 150 ms transient moves the slow_cold cutoff by 0.013%.
+     - Fixed. Every AC bench solves its operating point by Newton's method from the end of a 25 ms start-up, at every corner, and fails where the start-up stood more than 5 mV from it (E1 and F1 below). The transient benches keep ngspice's own 20 ms transient start.
    * - D6
      - Headroom and reference loss stayed open after four and three attempts.
      - medium
@@ -355,7 +355,7 @@ load. Status names the committed design and the run that covers each case.
      - medium
      - Node hints, or a transient that is shown to settle.
      - startup, the AC benches' statement
-     - Open for DC analysis at slow_cold. The benches take a 20 ms transient from zero, and a 150 ms one moves the slow_cold cutoff by 0.013%. Stacked start-up kicks left a floating node that chose between two points 1% apart, so each kick is one device.
+     - Fixed. Newton's method solves the filter at slow_cold when every node starts from the end of a start-up (E1 below). Stacked start-up kicks left a floating node that chose between two points 1% apart, so each kick is one device.
    * - B7
      - At fast_hot and code 0 the bank moved by -0.23% and +0.34% from 1.2 V to 1.08 and 1.32 V.
      - low
@@ -376,3 +376,119 @@ current from the iref pin and the master's drain under 0.01% of their currents; 
 3 sigma servo offset moving the bank by 0.1% at most; supply ripple up to 100 Hz
 reaching the bank at 0.03% per 10 mV. Not run by the reviewer: mismatch combined
 with the other cases, and Monte Carlo of the bank.
+
+Review of the rail-servo design beyond CI, and of the start-up path
+===================================================================
+
+The rail-servo design was run beyond CI's ten samples: the trim bench over 30
+fixed-seed samples at fast_hot and 20 at slow_cold, the trim and headroom benches at
+six crossings, and the start-up with every integrator's outputs saved (E1 to E4).
+The fixes that followed, a start-up path in each CMFB, operating points from DC
+analysis and larger matching devices in the gm_cell, were then given with the
+specification and the plan to a reviewer who had no part in them, who worked cases
+G1 to G10 through them with ngspice runs of the schematic in a scratch copy. Status
+names the whole sign-off run in the README's results unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 22 16 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - E1
+     - At fast_hot 5 of 30 dies read a trimmed cutoff of 20 to 69 Hz, because each AC run took its operating point from a 20 ms transient while INT3's outputs were still slewing at about 20 V/s.
+     - high
+     - A start-up path that brings the outputs to vcm and is off at rest, and an operating point that each run shows settled.
+     - startup at code 0, settled_outputs, settled_bias, the trim record over 30 samples
+     - Fixed. The CMFB start-up path charges the outputs from vdd while their common mode is low, and every AC run takes its operating point from Newton's method started from the end of a 25 ms start-up. Without the start-up path the nominal die's trim at fast_hot stood 31.3 mV from the DC solution and failed (design log).
+   * - E2
+     - The untrimmed cutoff spread over mismatch by 7 to 10%, so the code did not reach 3 sigma.
+     - high
+     - About four times the gate area in the devices that set each stage's current, and a row on the spread.
+     - cutoff_spread at every corner, 30 samples at slow_cold
+     - Fixed. The gm_cell mirror at 1.2 x 100 um and a 1 x 56 um pair unit. The runs that show which devices dominate are in the design log (Spread of the untrimmed cutoff over mismatch).
+   * - E3
+     - At ff, 70 C and 1.08 V the pair of INT1's second stage sat 30.9 mV under its headroom bar.
+     - low
+     - The headroom row at both supply ends, a fix or out_of_reach.
+     - headroom_supply_ends
+     - Out of reach after three recorded attempts (design log, Headroom at both ends of the supply). The 56 um unit takes it to -8.2 mV, with the pair at about 4 UT of Vsd.
+   * - E4
+     - The fast process used codes 0 to 6, the thin end of the range.
+     - medium
+     - A smaller spread, and a record of the codes used.
+     - the trim record's codes and its share of dies within one code of either end
+     - Covered by E2 and the trim record in doc/records.rst.
+   * - F1
+     - A check on the integrator outputs alone passed while the bias was 18% off, since the CMFB loops hold the outputs at vcm.
+     - high
+     - Put the master current, the gate line and the rails into each run's settling figure.
+     - settled_bias
+     - Fixed. Each run prints the distance of the gate line and both rails and of the master's gate-source voltage. The start-up runs 25 ms, because the larger bank left the gate line 5.7 mV short at 20 ms at slow_cold and code 0 (design log).
+   * - G1
+     - Supply ramps of 100 us and 10 ms at every corner, codes 0 and 15.
+     - none
+     - None.
+     - startup
+     - Found sound by the reviewer. Every output stays within 5 mV by 13.0 ms at worst, against 34.1 ms before the change. The largest overshoot is 25 mV at the corners and 43 mV at two crossings. No state latched.
+   * - G2
+     - At rest at fast_hot, leakage of the followers and their effect on the loop, noise and THD.
+     - none
+     - None.
+     - stability, noise, thd
+     - Found sound. The followers draw 3.0 to 3.2 pA a integrator from vdd and 0.36 to 0.39 pA reaches INT3's outputs. Phase margin, noise and THD moved by under 0.2 deg, 0.01 uVrms and 0.001 points.
+   * - G3
+     - The first sense device, 0.15 x 50 um, took only 1.6 to 1.9 times the control current at slow_cold in the kit's model. Mismatch turned the path on at rest at about 3.3 sigma, and a die with INT2's CMFB leg 16% strong read 69.1 Hz instead of 78.4 Hz.
+     - medium
+     - A sense device of a ratio near four at every corner.
+     - 30 samples at rest at code 0 at slow_cold and fast_hot (scratch runs)
+     - Fixed. Four copies of the control diode drew 0.36 nA of gate current from the control node at fast_hot and moved INT1's common mode by 17 mV, so the sense device is 0.3 x 50 um. The margin to turning on at rest is 6.9 sigma at slow_cold and 5.3 sigma at fast_hot (design log).
+   * - G4
+     - Order select at alpha 0.3 with the legs scaled.
+     - none
+     - The order group must switch each CMFB leg with its stages.
+     - the order select's own rows
+     - Found sound. Passed on to the order select.
+   * - G5
+     - The path turns on 20 mV under vcm at slow_cold and 70 to 90 mV at fast_hot, not at 50 mV as the netlist said.
+     - low
+     - Correct the comment.
+     - reading
+     - Fixed.
+   * - G6
+     - At fast_hot and code 0 INT3's sense current is 2.9 times its control current at rest, not equal to it.
+     - low
+     - Correct the comment.
+     - reading
+     - Fixed. The cause is the loads' gate current (design log, Gate current of the CMFB loads).
+   * - G7
+     - Without the 96 fF filter half of the start-up runs stopped ngspice at all three corners, not only at slow_cold.
+     - low
+     - Correct the comment.
+     - reading
+     - Fixed.
+   * - G8
+     - At 20 ms the gate line at slow_cold and code 0 stood 2.4 mV from its final value, near a bound of a few millivolts.
+     - low
+     - Bound the master current, or a longer start-up.
+     - settled_bias
+     - Fixed. The start-up runs 25 ms and each run also prints the master's gate-source distance.
+   * - G9
+     - The 1.2 x 100 um mirror cut the spread to 0.62 of its value over 20 samples at typical, not a half. INT1's second-stage diode at fast_hot and code 0 fell to 171 mV against a bar of 168 mV, and the headroom bench runs at code 8 only.
+     - low
+     - Correct the comment, and run the headroom check at codes 0 and 15.
+     - reading, a headroom run at codes 0 and 15
+     - Open. With the landed design the headroom bench at code 0 gives -14.0 mV at fast_hot on the reference's cascode-bias diode, and at code 15 -5.1 mV at slow_cold and 1.08 V on an INT1 stage 1 tail (scratch copies with the code changed). Neither code is a row yet.
+   * - G10
+     - Code steps 15, 0, 15 and 8 while running.
+     - none
+     - None.
+     - pins_code_step
+     - Found sound. The followers stayed at leakage level.
+
+Not run by the reviewer: the supply rejection over mismatch, the layout, and the order
+pin switching while the filter runs.

@@ -4,14 +4,15 @@ icefall-step is an order-1.5 fractional-step Butterworth low-pass filter for the
 EEG and EOG channel of a wearable biopotential chip, in IHP SG13G2. It runs from
 the chip's 1.2 V logic rail (1.08 to 1.32 V, 0 to 70 C) and is trimmed by a 4-bit
 code to a 100 Hz cutoff. In the last whole sign-off run at the typical, slow_cold
-and fast_hot corners, the trimmed cutoff stayed within 99.6 to 101.1 Hz against
-95 to 105 Hz, and within 97.2 to 102.5 Hz over ten mismatch samples a corner, each
-trimmed on its own. The slope from 100 Hz to 1 kHz was -27.9 to -29.5 dB/dec, the
-THD at 60 mV peak at most 0.42%, the input noise at most 60.0 uVrms and the power
-53.4 nW at typical. Every binding row of the specification and every row of our own
-was met, the Verilog-A model among them with at most 0.08 dB of error against the
-transistors. The two stretch rows (55 dB of supply rejection and 2% THD at 100 mV)
-were missed (see Results).
+and fast_hot corners, the trimmed cutoff stayed within 99.2 to 102.1 Hz against
+95 to 105 Hz, and within 97.0 to 103.0 Hz over ten mismatch samples a corner, each
+trimmed on its own. The slope from 100 Hz to 1 kHz was -27.4 to -29.0 dB/dec, the
+THD at 60 mV peak at most 0.37%, the input noise at most 60.3 uVrms and the power
+58.0 nW at typical. Every binding row of the specification was met, and every row of
+our own but one, the headroom at the low end of the supply at the fast corner, which
+stands out of reach after three recorded attempts. The Verilog-A model stayed within
+0.33 dB of the transistors. The two stretch rows (55 dB of supply rejection and 2%
+THD at 100 mV) were missed (see Results).
 
 The filter is fully differential, and each of its three integrators holds its
 output common mode with its own CMFB loop, so ripple on the shared rail reaches the
@@ -45,57 +46,57 @@ its extracted netlist.
 ## Results
 
 The table is copied from spec/table.md of the whole sign-off run of 25 December
-2026 on commit d16c3c5 (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at the typical,
-slow_cold and fast_hot corners. The three integrators ran as extracted by Magic
-from build/gds/integrator.gds, and the bias block, which is not drawn, as its
-schematic, so signoff labels each figure "on the schematic". Its verdict was
-SIGNOFF PASS, with 22 of 22 spec items met and the three planted faults caught.
-That run was made in a copy of the project with no specification beside it, so its
-lock check had nothing to compare. CI compares the lock on every run. The Name
-column is the row's name in the sign-off configuration. signoff/pending lists what
-is not built yet: the bias block's layout, the order select and the two further
-forms.
+2026 on commit 88c0ea0 (`signoff run signoff/icefall_step.toml`, signoff 1.6c) at
+the typical, slow_cold and fast_hot corners. The three integrators ran as extracted
+by Magic from build/gds/integrator.gds, and the bias block, which is not drawn, as
+its schematic, so signoff labels each figure "on the schematic". Its verdict was
+SIGNOFF OPEN, with 25 of 26 spec items met, the one missed row on the pending list,
+and the three planted faults caught. The Name column is the row's name in the
+sign-off configuration. signoff/pending lists the missed row with its reason and
+what is not built yet: the bias block's layout, the order select and the two
+further forms.
 
-The records below (the pins figures, the corner plots, the mismatch record and the
-model records) were made on the commits that they name, before the DAC and
-reference units grew to 0.6 x 120 um. That change moved the typical untrimmed
-cutoff by 0.01 Hz in the whole run.
-
-Over 100 mismatch samples a corner (`make mismatch MISMATCH_BENCHES=psrr`, on
-commit 3920cad, before the 2 pF capacitor on the bias block's gate line), the
-supply rejection is at worst 53.9 dB at typical, 51.3 dB at slow_cold and 57.3 dB
-at fast_hot, in the Mismatch section of the crossings note. The code step's half of
-that record, about ten CPU-hours of transients at slow_cold, has not been run.
+Beyond CI's ten samples, we ran the rows over mismatch that this design moved at
+their worst corner over 30 samples, and the trim over 30 samples at every corner
+(`make trim_record`, in the records note). The figures are in the design log
+(Margins that fell) and the records note. The records of the pins figures, the corner
+plots, the 100-sample supply rejection and the model records below were made on the
+commits that they name, before the start-up path, the larger gm_cell devices and the
+new bank, and are not rerun.
 
 | Name | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|---|
-| cutoff | -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 101.08 | Hz | typical | 99.569 | 101.08 | met on the schematic |
-| cutoff_mismatch | -3 dB cutoff over mismatch, each sample with its own code chosen at 27 C and 1.2 V, then held | at least 95, at most 105 | 97.235 | Hz | slow_cold sample 1 | 97.235 | 102.49 | met on the schematic |
-| slope | least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.479 | dB/dec | slow_cold | -29.479 | -27.896 | met on the schematic |
-| function_typical | -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 108.45 | Hz | typical | 108.45 | 108.45 | met on the schematic |
-| passband | differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.20175 | dB | fast_hot | -0.20175 | -0.13055 | met on the schematic |
-| psrr | supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 53.91 | dB | slow_cold sample 1 | 53.91 | 74.267 | met on the schematic |
-| psrr_stretch | stretch goal for the supply rejection | at least 55 | 53.91 | dB | slow_cold sample 1 | 53.91 | 74.267 | missed on the schematic (stretch) |
-| thd | THD at 30 Hz and 60 mV peak differential | at most 2 | 0.42102 | % | fast_hot vin_peak=0.06 | 0.39413 | 0.42102 | met on the schematic |
-| thd_stretch | THD at 30 Hz and 100 mV peak differential | at most 2 | 4.1357 | % | slow_cold vin_peak=0.1 | 1.5631 | 4.1357 | missed on the schematic (stretch) |
-| noise | input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 59.969 | uVrms | fast_hot | 56.025 | 59.969 | met on the schematic |
-| power | mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 53.437 | nW | typical | 53.437 | 53.437 | met on the schematic |
-| code_range_low | cutoff at code 0 against the nominal code | at most -20 | -26.142 | % | fast_hot | -27.129 | -26.142 | met on the schematic |
-| code_range_high | cutoff at code 15 against the nominal code | at least 20 | 23.167 | % | fast_hot | 23.167 | 23.987 | met on the schematic |
-| code_step | largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 3.472 | % | typical | 3.3638 | 3.472 | met on the schematic |
-| code_step_mismatch | largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8083 | % | typical sample 1 | 3.4219 | 3.8083 | met on the schematic |
-| cmfb_stability | worst phase margin of the three CMFB loops | at least 45 | 72.738 | deg | typical | 72.738 | 75.171 | met on the schematic |
-| startup | time from the end of a 100 us supply ramp until both outputs stay within 5 mV of their final values | at most 100 | 10.695 | ms | slow_cold | 3.2557 | 10.695 | met on the schematic |
-| model | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 | 0.078645 | dB | fast_hot | 0.017707 | 0.078645 | met on the schematic |
-| cutoff_spare | -3 dB cutoff after the trim of row cutoff, with 1 Hz to spare on each side of the specification's window | at least 96, at most 104 | 101.08 | Hz | typical | 99.569 | 101.08 | met on the schematic |
-| headroom | smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own, from a transient at rest | at least 0 | 2.7945 | mV | fast_hot | 2.7945 | 60.705 | met on the schematic |
-| psrr_goal | supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 53.91 | dB | slow_cold sample 1 | 53.91 | 74.267 | met on the schematic |
-| servo_stability | worst phase margin of the two bias rail servo loops at codes 0, 8 and 15 | at least 45 | 53.425 | deg | typical | 53.425 | 54.027 | met on the schematic |
-| iref_loss | supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 19.65 | % | fast_hot | 0.1121 | 19.65 | met on the schematic |
-| model_cutoff | -3 dB cutoff of the Verilog-A model at the nominal code, untrimmed, with its parameters from block benches | at least 102, at most 114 | 108.98 | Hz | typical | 108.98 | 108.98 | met on the schematic |
+| cutoff | -3 dB cutoff with the code chosen at 27 C and 1.2 V for the corner's process, then held | at least 95, at most 105 | 102.07 | Hz | fast_hot | 99.191 | 102.07 | met on the schematic |
+| cutoff_mismatch | -3 dB cutoff over mismatch, each sample with its own code chosen at 27 C and 1.2 V, then held | at least 95, at most 105 | 97.011 | Hz | slow_cold sample 1 | 97.011 | 102.97 | met on the schematic |
+| slope | least-squares slope of magnitude in dB against log frequency, five log-spaced points from 100 Hz to 1 kHz, untrimmed | at least -30.3, at most -24.3 | -29.023 | dB/dec | slow_cold | -29.023 | -27.406 | met on the schematic |
+| function_typical | -3 dB cutoff at the nominal code, untrimmed | at least 102, at most 114 | 106.66 | Hz | typical | 106.66 | 106.66 | met on the schematic |
+| passband | differential gain at 10 Hz, untrimmed | at least -1, at most 1 | -0.28986 | dB | fast_hot | -0.28986 | -0.15157 | met on the schematic |
+| psrr | supply to differential output rejection, worst from 1 Hz to 1 kHz and over mismatch | at least 40 | 51.236 | dB | slow_cold sample 19 | 51.236 | 75.242 | met on the schematic |
+| psrr_stretch | stretch goal for the supply rejection | at least 55 | 51.236 | dB | slow_cold sample 19 | 51.236 | 75.242 | missed on the schematic (stretch) |
+| thd | THD at 30 Hz and 60 mV peak differential | at most 2 | 0.37352 | % | fast_hot vin_peak=0.06 | 0.33279 | 0.37352 | met on the schematic |
+| thd_stretch | THD at 30 Hz and 100 mV peak differential | at most 2 | 3.959 | % | slow_cold vin_peak=0.1 | 1.4891 | 3.959 | missed on the schematic (stretch) |
+| noise | input-referred noise from 0.5 to 100 Hz, from .noise | at most 100 | 60.275 | uVrms | fast_hot | 54.956 | 60.275 | met on the schematic |
+| power | mean supply power from a transient, CMFB and mirror bank included, reference current excluded | at most 150 | 58.002 | nW | typical | 58.002 | 58.002 | met on the schematic |
+| code_range_low | cutoff at code 0 against the nominal code | at most -20 | -26.384 | % | fast_hot | -27.635 | -26.384 | met on the schematic |
+| code_range_high | cutoff at code 15 against the nominal code | at least 20 | 23.676 | % | fast_hot | 23.676 | 24.563 | met on the schematic |
+| code_step | largest cutoff step between neighbouring codes, as a share of the nominal cutoff | at most 4.5 | 3.6114 | % | typical | 3.4572 | 3.6114 | met on the schematic |
+| code_step_mismatch | largest cutoff step between neighbouring codes over mismatch | at most 4.5 | 3.8515 | % | typical sample 1 | 3.5428 | 3.8515 | met on the schematic |
+| cmfb_stability | worst phase margin of the three CMFB loops | at least 45 | 71.419 | deg | typical | 71.419 | 74.086 | met on the schematic |
+| startup | time from the end of a 100 us supply ramp, at code 0, until both sides of every integrator's output stay within 5 mV of their final values | at most 100 | 11.331 | ms | slow_cold | 3.0341 | 11.331 | met on the schematic |
+| model | largest magnitude difference between the Verilog-A model and the transistors, 10 Hz to 1 kHz | at most 1 | 0.33395 | dB | fast_hot | 0.05456 | 0.33395 | met on the schematic |
+| cutoff_spare | -3 dB cutoff after the trim of row cutoff, with 1 Hz to spare on each side of the specification's window | at least 96, at most 104 | 102.07 | Hz | fast_hot | 99.191 | 102.07 | met on the schematic |
+| headroom | smallest Vds - (4 UT + 50 mV) over every signal-path and bias device but the servo amplifiers' own and the start-up path's sense device, at the operating point at rest | at least 0 | 0.47902 | mV | slow_cold | 0.47902 | 60.697 | met on the schematic |
+| headroom_supply_ends | the headroom row at both ends of the supply, at each corner's process and temperature | at least 0 | -8.1825 | mV | fast_hot vdd=1.08 | -8.1825 | 72.608 | missed on the schematic |
+| cutoff_spread | spread of the untrimmed cutoff at the nominal code over mismatch, sigma over mean | at most 0.05 | 0.048299 |  | slow_cold, sigma/mean of 10 samples | 0.03979 | 0.048299 | met on the schematic |
+| settled_outputs | largest distance of either side of any integrator output, 25 ms into the start-up from zero, from the DC operating point on which every run of the trim is taken | at most 5 | 0.11799 | mV | slow_cold sample 5 | 0.009496 | 0.11799 | met on the schematic |
+| settled_bias | largest distance of the bias gate line and rails, 25 ms into the start-up from zero, from the DC operating point on which every run of the trim is taken | at most 5 | 0.36389 | mV | slow_cold sample 10 | 0.011956 | 0.36389 | met on the schematic |
+| psrr_goal | supply to differential output rejection with 6 dB over the locked row, worst from 1 Hz to 1 kHz and over mismatch | at least 46 | 51.236 | dB | slow_cold sample 19 | 51.236 | 75.242 | met on the schematic |
+| servo_stability | worst phase margin of the two bias rail servo loops at codes 0, 8 and 15 | at least 45 | 53.458 | deg | typical | 53.458 | 54.067 | met on the schematic |
+| iref_loss | supply current with Iref cut for 120 ms, against the current with Iref, at the nominal code | at most 33.3 | 20.239 | % | fast_hot | 0.10407 | 20.239 | met on the schematic |
+| model_cutoff | -3 dB cutoff of the Verilog-A model at the nominal code, untrimmed, with its parameters from block benches | at least 102, at most 114 | 108.83 | Hz | typical | 108.83 | 108.83 | met on the schematic |
 
 The integrator's own configuration (`signoff run signoff/integrator.toml`) passed
-DRC, LVS and extraction, with a CMFB phase margin of 71 to 75 deg on the extracted
+DRC, LVS and extraction, with a CMFB phase margin of 70.3 to 74.3 deg on the extracted
 cell, and its verdict was SIGNOFF PASS. Our own rule check (`make rules`) found no
 violation of LU.b or of the wide-metal spacing rules in the same GDS.
 
@@ -210,10 +211,10 @@ the blocks before the top level, in this order:
 examples/filter.sp is a plain ngspice deck that runs the filter at typical and
 code 8 on the schematic integrator, with no signoff. `make example` copies the
 kit's .spiceinit beside it, runs it and prints the gain at 1 Hz and the -3 dB
-cutoff. On commit 668f103 it printed -0.074 dB and 109.2 Hz, against 108.4 Hz for
-the extracted integrators in row function_typical. The deck names the kit's library lines and shows the operating-point hint
-and the `optran` line that every bench uses, because without them ngspice can land
-on a dead state of the CMFB loops. symbol/icefall_step.sym is an xschem symbol with
+cutoff. The deck names the kit's library lines and shows the operating-point hint
+and the `optran` line of a 20 ms start-up from zero, because without them ngspice can
+land on a dead state of the CMFB loops. The benches take a longer start-up and then
+solve the operating point by Newton's method (see Start-up and operating points). symbol/icefall_step.sym is an xschem symbol with
 the same pins in the same order, for users' schematics.
 
 ## Trim
@@ -226,14 +227,39 @@ cutoff with it stays at or under the trim target, and the code found is then
 compared with the code above it, so the nearer of the two to the target is taken.
 That is five measurements at the most, and the cutoffs tried must rise with the
 code. The trim target is 99.3 Hz, 0.7% under 100 Hz, because from 27 C and 1.2 V
-the trimmed cutoff moves by about -0.7% to slow_cold, 0 to typical and +2.8 to
-3.0% to fast_hot, and 0.7% is about their mean (design log, Trim split).
+the trimmed cutoff moved by about -0.7% to slow_cold, 0 to typical and +2.8 to
+3.0% to fast_hot, and 0.7% was about their mean (design log, Trim split). In the last
+whole run the nominal die moved by -0.6%, 0 and +2.3%, whose mean of 0.6% keeps the
+target within 0.1% of centre.
 
 icefall/trim.py does this in the trim bench. It runs benches/response.sp at 27 C
 and 1.2 V at the corner's process for each code tried, picks the code, and then
 runs the response at the corner with that code held. Row cutoff_mismatch runs the
 same search on each of ten mismatch samples a corner. The last whole run chose
-code 6 at typical, code 8 at slow_cold and code 3 at fast_hot.
+code 6 at typical, code 8 at slow_cold and code 5 at fast_hot.
+
+## Start-up and operating points
+
+After power-up each integrator's outputs stand at vss, since the capacitors' bottom
+plates sit there. Each CMFB holds a start-up path. While the output common mode lies
+well under vcm, the CMFB's sense branch lifts the gates of two NMOS followers, which
+charge both outputs from vdd at several nanoamps. At rest the followers sit at a Vgs
+of about -0.5 V and draw about 3 pA from vdd per integrator at fast_hot. From a
+100 us supply ramp at code 0, the slowest code, both sides of every integrator's
+output stay within 5 mV of their final values after at most 11.3 ms (row startup).
+
+Every AC bench (response, psrr, noise, tune, stability, the trim search, the model's
+transistor side, and the capacitance and headroom benches) takes its operating point
+from DC analysis. It runs the filter's start-up from zero for 25 ms, puts a nodeset on
+every node from its end, and solves the circuit by Newton's method alone. A run fails
+where ngspice falls back to a transient, and where the start-up stood more than 5 mV
+from the DC solution on either side of any integrator output, the bias gate line or a
+bias rail. Each run prints these distances as settle_outputs_mv, settle_bias_mv and
+settle_master_vgs_mv, and the rows settled_outputs and settled_bias hold every run of
+the trim to the bound over ten samples at every corner. Where the start-up stops
+ngspice with a too small timestep at its 20 us step, it runs again at 10 and then at
+5 us. The transient benches (thd, power, iref_loss) start from ngspice's own 20 ms
+transient start, and measure 10 to 133 ms after it.
 
 ## Model
 
@@ -277,16 +303,20 @@ section gave these, on the extracted integrator and the bias schematic:
 
 | Corner | error_db | Model fc_hz | Transistor fc | Row model (at most 1 dB) |
 |---|---|---|---|---|
-| typical | 0.033 | 108.98 Hz | 108.46 Hz | met |
-| slow_cold | 0.018 | 99.80 Hz | 99.57 Hz | met |
-| fast_hot | 0.079 | 121.70 Hz | 120.62 Hz | met |
+| typical | 0.131 | 108.83 Hz | 106.66 Hz | met |
+| slow_cold | 0.055 | 100.70 Hz | 99.94 Hz | met |
+| fast_hot | 0.334 | 119.35 Hz | 113.42 Hz | met |
+
+With the 56 um pair unit the larger stages run nearer moderate inversion, where the
+tanh doublet of one slope factor fits them less well, and the model's cutoff stands
+2 to 5% above the transistors', where it stood within 1% before (design log).
 
 Our own row model_cutoff holds the model's untrimmed cutoff to 102 to 114 Hz at
 typical, so that the model follows a circuit fault. In the same run the faults
 check applied tests/faults/short_int3_leg.patch to a copy of the project, and the
-model's cutoff fell to 84.97 Hz at typical, so the row failed as it should. The
-shortened leg shows in the model as INT3's second-stage tail falling from 0.519 to
-0.472 nA.
+model's cutoff fell to 86.01 Hz at typical, so the row failed as it should. The
+shortened leg shows in the model as INT3's second-stage tail falling from 0.476 to
+0.437 nA.
 
 ## Use
 
@@ -307,8 +337,9 @@ for CI and write doc/crossings.rst.
 `make thd_sweep` runs the model's THD against amplitude at the three corners beside
 the transistors' 60 and 100 mV points. `make code_sweep` runs the model's cutoff at
 every code beside the trim and tune benches. `make wide_response` runs the model from
-0.1 Hz to 10 kHz at typical against the ideal response. Each writes its own section
-of doc/records.rst and its plot in doc/.
+0.1 Hz to 10 kHz at typical against the ideal response. `make trim_record` runs the
+trim on the transistors over 30 mismatch samples at each corner. Each writes its own
+section of doc/records.rst, and the model records their plots in doc/.
 `make pins` runs the pins benches at the three
 corners and prints their figures (see Pins), in 9 to 14 minutes with two runs at a
 time. `make example` runs the example deck
