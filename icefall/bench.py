@@ -22,9 +22,9 @@ def deck_parts(name):
     return title, body
 
 
-def run(name, folder, header, quiet=()):
+def run(name, folder, header):
     title, body = deck_parts(name)
-    figures = simulate_settled(folder, title, header, body, [f".param {setting}" for setting in quiet])
+    figures = simulate_settled(folder, title, header, body)
     for figure, value in read_figures(folder / "run.log").items():
         post._measured("run.log", add, figures, figure, str(value))
     if name in post.ENTRIES:
@@ -35,13 +35,13 @@ def run(name, folder, header, quiet=()):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if not argv or not all(re.fullmatch(r"[a-z_][a-z0-9_]*=\S+", setting) for setting in argv[1:]):
-        print("usage: python3 -m icefall.bench BENCH [PARAMETER=VALUE during the start-up ...]", file=sys.stderr)
+    if len(argv) != 1:
+        print("usage: python3 -m icefall.bench BENCH", file=sys.stderr)
         return 2
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        figures = run(argv[0], folder, header, argv[1:])
+        figures = run(argv[0], folder, header)
     except KeyError as error:
         print(f"bench {argv[0]}: {error} is not set", file=sys.stderr)
         return 1

@@ -224,20 +224,18 @@ def settle(folder, circuit):
     return at_each_step(run_at)
 
 
-def simulate_settled(folder, title, header, body, quiet=(), bound_mv=SETTLE_BOUND_MV):
+def simulate_settled(folder, title, header, body, bound_mv=SETTLE_BOUND_MV):
     """Run a deck body on a DC operating point found from its settled start-up.
 
-    quiet holds .param lines that silence the deck's signals during the start-up, as
-    a DC operating point sees them. Returns the settling figures. Fails where Newton's
-    method did not converge, or where the start-up had not come within bound_mv of the
-    DC solution.
+    Returns the settling figures. Fails where Newton's method did not converge, or where
+    the start-up had not come within bound_mv of the DC solution.
     """
     folder = Path(folder)
     netlist = os.environ["SIGNOFF_NETLIST"]
     circuit, control = split_control(without_header_parameters(body, header))
     start = f"{title}\n{header}\n.include {netlist}\n{circuit}"
 
-    transient = settle(folder, "\n".join([start, *quiet]))
+    transient = settle(folder, start)
     nodes = watched_nodes(transient)
     ends = {wanted: transient[f"v({node})"] for wanted, node in nodes.items()}
 
