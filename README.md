@@ -361,11 +361,11 @@ with its reason.
 | spice | The blocks: gm_cell, cmfb, integrator, bias and the top level icefall_step, with its open form for the stability bench |
 | layout | The integrator's layout script, our own rule check and the picture script |
 | benches | ngspice testbenches, one for each group of rows, and block benches |
-| icefall | Design script, measurements, post scripts, the trim search and the headroom bench |
+| icefall | Design script, measurements, post scripts, the bench runner with its start-up and operating point, the trim search, the tune and headroom benches |
 | signoff | The filter's and the integrator's sign-off configurations, the locked limits and the pending list |
 | model | The Verilog-A model of the filter core |
 | crossings | The configurations of the crossings run, the pins benches and the model records, all outside CI |
 | examples | A plain ngspice deck of the filter at typical |
 | symbol | The xschem symbol of the top level |
 | tests | Tests, their input cases and the planted faults |
-| doc | Datasheet, design review, design log, the crossings and model records, the plots and the layout picture |
+| doc | Datasheet, design review, design log, the crossings note, the records note, the records of attempts at missed rows, the plots and the layout picture |
