@@ -187,11 +187,6 @@ corner named, and typical is the typical corner.
      - 0.723 V, 0.60 vdd
      - 0.890 V, 0.67 vdd (fast_hot)
    * - code0 to code3
-     - Largest differential output step when the code changes while running, 10 mV input
-     - 0.077 mV (typical)
-     - 0.077 mV
-     - 0.123 mV (fast_hot)
-   * - code0 to code3
      - Largest output common-mode step when the code changes while running
      - 6.3 mV (slow_cold)
      - 7.7 mV
@@ -199,8 +194,9 @@ corner named, and typical is the typical corner.
 
 Over all three corners the input common mode may therefore lie from 0.462 to
 0.693 V, that is from 88 mV under to 143 mV over vcm. The code may change while
-the filter runs. The cutoff moves to its new value, while the differential output
-moves by less than 0.13 mV and the output common mode by at most 7.7 mV. The benches
+the filter runs. The cutoff moves to its new value, and the output common mode moves
+by at most 7.7 mV. The largest differential output step that the pins run measured
+does not hold on the present circuit, so the table no longer gives it. The benches
 work as follows.
 
 - iref and output common mode. The filter rests at code 8 for 10 ms after its
@@ -225,8 +221,8 @@ work as follows.
   Drive them at full CMOS levels.
 - Code change while running. With a 10 mV differential input held, the code steps
   from 8 to 9, 9 to 0, 0 to 15 and 15 to 8, each pin moving in 10 us. The table
-  gives the largest departure of each output from its final value over the four
-  steps, which was the step from 0 to 15 at every corner.
+  gives the largest departure of the output common mode from its final value over
+  the four steps, which was the step from 0 to 15 at every corner.
   The differential output never left a 0.5 mV band around its final value. The
   output common mode came back within 0.5 mV in at most 1.7 ms, and the 8 to 9 step
   moved it by at most 0.53 mV. The bias bank's servos ring after a step (design
@@ -544,9 +540,12 @@ Cutoff against code
 The model's cutoff at every code from 0 to 15 at the three corners, each code with
 its own parameters from the bias bank, beside the tune bench's cutoffs on the
 transistors and the code that the trim bench chose. ``make code_sweep`` makes the
-plot and its section of the model records note. The model stays within 1.1% of the
-tune bench at every code and corner. At the trimmed code 3 at fast_hot it gives
-101.43 Hz against the trim bench's 100.68 Hz on the transistors.
+plot and its section of the model records note, which names its run. That run was
+on commit 0a297f9, before the start-up path, the larger gm_cell devices and the new
+bank, and it is not rerun. On that circuit the model stayed within 1.1% of the tune
+bench at every code and corner. The stars mark the codes that the trim bench chose
+on that circuit. At fast_hot the last whole run chose another code (Choosing the
+code).
 
 Response from 0.1 Hz to 10 kHz
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -755,6 +754,7 @@ trimmed cutoff moves by about -0.7% to slow_cold, 0 to typical and +2.8 to 3.0% 
 fast_hot, and 0.7% is about their mean. The search is a successive approximation over the four bits,
 each kept where the cutoff stays at or under the target, and the nearer of the code
 found and the code above it is taken. icefall/trim.py does the same on the
-transistors in the trim bench. The last whole run chose code 6 at typical, 8 at
-slow_cold and 3 at fast_hot, and the cutoff then held 101.1, 99.6 and 100.7 Hz at
-the three corners, and 97.2 to 102.5 Hz over ten mismatch samples a corner.
+transistors in the trim bench. The last whole run (commit 88c0ea0) chose code 6 at
+typical, 8 at slow_cold and 5 at fast_hot. The cutoff then held 99.2 to 102.1 Hz
+over the three corners, with 102.1 Hz at fast_hot (row cutoff), and 97.0 to 103.0 Hz
+over ten mismatch samples a corner, each trimmed on its own (row cutoff_mismatch).

@@ -149,13 +149,13 @@ corner named, and typical is the typical corner.
 | outp, outn | Swing, peak differential output at 2% THD at 30 Hz | 76.2 mV (slow_cold) | 83.7 mV | 97.1 mV (fast_hot) |
 | code0 to code3 | Switching threshold, pin falling | 0.580 V, 0.54 vdd (slow_cold) | 0.721 V, 0.60 vdd | 0.888 V, 0.67 vdd (fast_hot) |
 | code0 to code3 | Switching threshold, pin rising | 0.581 V, 0.54 vdd (slow_cold) | 0.723 V, 0.60 vdd | 0.890 V, 0.67 vdd (fast_hot) |
-| code0 to code3 | Largest differential output step when the code changes while running, 10 mV input | 0.077 mV (typical) | 0.077 mV | 0.123 mV (fast_hot) |
 | code0 to code3 | Largest output common-mode step when the code changes while running | 6.3 mV (slow_cold) | 7.7 mV | 7.7 mV (typical) |
 
 Over all three corners the input common mode may therefore lie from 0.462 to
 0.693 V, that is from 88 mV under to 143 mV over vcm. The code may change while
-the filter runs. The cutoff moves to its new value, while the differential output
-moves by less than 0.13 mV and the output common mode by at most 7.7 mV. The benches
+the filter runs. The cutoff moves to its new value, and the output common mode moves
+by at most 7.7 mV. The largest differential output step that the pins run measured
+does not hold on the present circuit, so the table no longer gives it. The benches
 work as follows.
 
 - iref and output common mode. The filter rests at code 8 for 10 ms after its
@@ -180,8 +180,8 @@ work as follows.
   Drive them at full CMOS levels.
 - Code change while running. With a 10 mV differential input held, the code steps
   from 8 to 9, 9 to 0, 0 to 15 and 15 to 8, each pin moving in 10 us. The table
-  gives the largest departure of each output from its final value over the four
-  steps, which was the step from 0 to 15 at every corner.
+  gives the largest departure of the output common mode from its final value over
+  the four steps, which was the step from 0 to 15 at every corner.
   The differential output never left a 0.5 mV band around its final value. The
   output common mode came back within 0.5 mV in at most 1.7 ms, and the 8 to 9 step
   moved it by at most 0.53 mV. The bias bank's servos ring after a step (design
